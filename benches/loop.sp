@@ -5,8 +5,9 @@ erdel-sense loop: phase margin of the gain-of-5 loop (row phase_margin, R2, R6)
 * Tian's double injection: Vi in series (voltage run), Ii into the op-amp side
 * (current run), T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2)), V = v(oa), I = i(Vi).
 * pm_deg = 180 + phase(T) at |T| = 1, the worst of codes 0, 16, 31, each with the
-* comparator in reset (CKL low) and latched (CKL high). Also ugf_mhz (loop
-* crossover), gbw_mhz (crossover x noise gain 6), gm_db (gain margin at -180 deg).
+* comparator in reset (CKL low) and latched (CKL high). Also ugf_mhz (the lowest
+* loop crossover of the six cases), gbw_mhz (that crossover x noise gain 6), gm_db
+* (gain margin at -180 deg).
 * Inputs at 50 mV (DC), code and CKL from the engine's idle levels (code_pins).
 .include $ROOT/design/spice/csa_amp.spice
 xbias IBIAS PB AVDD 0 bias_dist
@@ -51,6 +52,11 @@ foreach case 0 16 31 100 116 131
   set n = "$&nn"
   let tdb = vdb(t)
   let tph = 180/pi*cph(t)
+* every measure preset in each case, so a failed one never keeps the last case's value
+  let fu = -1
+  let phu = -1000
+  let f180 = 0
+  let gmdb = 0
   meas ac fu when tdb=0 fall=1
   meas ac phu find tph when tdb=0 fall=1
   let pm = 180 + phu
@@ -60,7 +66,6 @@ foreach case 0 16 31 100 116 131
 * gain margin at -180 deg; if the phase never gets there below 2 GHz, the loss
 * at 2 GHz stands as a lower bound
   let gm = -tdb[length(tdb) - 1]
-  let f180 = 0
   meas ac f180 when tph=-180 fall=1
   if f180 gt 0
     meas ac gmdb find tdb at=$&f180
@@ -68,13 +73,14 @@ foreach case 0 16 31 100 116 131
   end
   echo "gm_db_case$case = $&gm"
 end
-* worst over the six cases: plots ac2, ac4, ..., ac12 hold T
+* worst over the six cases (plots ac2, ac4, ..., ac12 hold T): the lowest
+* margins and the lowest crossover
 let w = ac2.pm
 let u = ac2.ugf
 let g = ac2.gm
 foreach p ac4 ac6 ac8 ac10 ac12
   let w = (w + {$p}.pm - abs(w - {$p}.pm))/2
-  let u = (u + {$p}.ugf + abs(u - {$p}.ugf))/2
+  let u = (u + {$p}.ugf - abs(u - {$p}.ugf))/2
   let g = (g + {$p}.gm - abs(g - {$p}.gm))/2
 end
 let gbw = u*6

@@ -3,6 +3,8 @@ erdel-sense settle: 1% settling of OUT after a 20 -> 80 mV sense step (row settl
 * at t0 + 1 us. Final value: mean of OUT over t0 + 0.9..1.0 us. settle_ns is the
 * last exit from final +-3.0 mV (1% of the 300 mV step at OUT) minus t0, the worst
 * of codes 0, 16 and 31 (R6). settle_fall_ns is the same for 80 -> 20 mV (no row).
+* overshoot_pct: the rise's peak above its final value, in % of the 300 mV step,
+* the worst of the three codes.
 * The upper band is crossed only on overshoot, the lower only on undershoot of
 * the fall: those measures may fail (may_fail) and then count as no exit.
 .include $ROOT/design/spice/csa_amp.spice
@@ -21,6 +23,8 @@ foreach code 0 16 31
   tran 0.5n 4u 0 1n
   meas tran vfin_r avg v(out) from=2.9u to=3.0u
   meas tran vfin_f avg v(out) from=3.9u to=4.0u
+  meas tran vmax_r max v(out) from=2u to=3u
+  let os_r = (vmax_r - vfin_r)/0.3*100
   let hi_r = vfin_r + 3m
   let lo_r = vfin_r - 3m
   let hi_f = vfin_f + 3m
@@ -36,6 +40,7 @@ foreach code 0 16 31
   let s_f = ((t_lo_f + t_hi_f + abs(t_lo_f - t_hi_f))/2 - 3u)*1e9
   echo "settle_ns_code$code = $&s_r"
   echo "settle_fall_ns_code$code = $&s_f"
+  echo "overshoot_pct_code$code = $&os_r"
 end
 * worst of the three codes
 let m = (tran1.s_r + tran2.s_r + abs(tran1.s_r - tran2.s_r))/2
@@ -44,5 +49,8 @@ echo "settle_ns = $&w"
 let m = (tran1.s_f + tran2.s_f + abs(tran1.s_f - tran2.s_f))/2
 let w = (m + tran3.s_f + abs(m - tran3.s_f))/2
 echo "settle_fall_ns = $&w"
+let m = (tran1.os_r + tran2.os_r + abs(tran1.os_r - tran2.os_r))/2
+let w = (m + tran3.os_r + abs(m - tran3.os_r))/2
+echo "overshoot_pct = $&w"
 .endc
 .end
