@@ -9,22 +9,39 @@ LEAVES := bias_dist csa_core stage2 gain_net cmp_strongarm ls_up ls_dn
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/trim_engine_cosim.so
 RTL := rtl/trim_engine.sv rtl/trim_engine_cosim.sv
+LAYOUT := build/layout/csa_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: all netlists cosim check sim clean
-all: netlists cosim
+.PHONY: all netlists cosim layout check sim clean
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
-# xschem wants a writable $HOME/.xschem; one run at a time (R: tools.md)
-build/netlist/%.spice: design/xschem/%.sch design/xschem/%.sym
-	@mkdir -p build/netlist build/home/.xschem
+# xschem wants a writable $HOME/.xschem; one run at a time (R: tools.md).
+# signoff reads one .subckt of kit devices per cell, so a leaf drawn with a
+# subcircuit (csa_core's trim legs) is flattened after netlisting.
+build/netlist/%.spice: design/xschem/%.sch design/xschem/%.sym scripts/flatten.tcl
+	@mkdir -p build/netlist/hier build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --preinit 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(CURDIR)/build/netlist -N $*.spice $<
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+	  --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/xschem' \
+	  -o $(CURDIR)/build/netlist/hier -N $*.spice $<
+	@grep -q '^\.subckt $* ' build/netlist/hier/$*.spice || { echo "netlist of $* has no .subckt $*"; exit 1; }
+	@! grep -q 'IS MISSING' build/netlist/hier/$*.spice || { echo "netlist of $* misses a symbol"; exit 1; }
+	tclsh scripts/flatten.tcl build/netlist/hier/$*.spice $@ $*
 .NOTPARALLEL:
+
+# csa_core holds two trim legs (trim_leg.sch, typed out by trim_leg.tcl)
+build/netlist/csa_core.spice: design/xschem/trim_leg.sch design/xschem/trim_leg.sym
+
+# the drawn core: layout/csa_core.tcl writes the GDS in Magic, no display
+layout: $(LAYOUT)
+$(LAYOUT): layout/csa_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl </dev/null
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 cosim: $(COSIM)
 # vlnggen (ngspice's Verilator front end) builds the d_cosim library; it names the
