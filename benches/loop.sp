@@ -11,7 +11,7 @@ erdel-sense loop: phase margin of the gain-of-5 loop (row phase_margin, R2, R6)
 * Inputs at 50 mV (DC), code and CKL from the engine's idle levels (code_pins).
 .include $ROOT/design/spice/csa_amp.spice
 xbias IBIAS PB AVDD 0 bias_dist
-xnet  SNSP SNSN VREF OUT AP AN gain_net
+xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
 xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 csa_amp
 xls4  C4 T4 TB4 VDDL AVDD 0 ls_up
 xls3  C3 T3 TB3 VDDL AVDD 0 ls_up

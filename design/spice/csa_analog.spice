@@ -14,7 +14,7 @@
 * C4..C0, CKL logic inputs from the trim engine; DEC logic output to it.
 .subckt csa_analog AVDD VSS VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC
 xbias IBIAS PB AVDD VSS bias_dist
-xnet  SNSP SNSN VREF OUT AP AN gain_net
+xnet  SNSP SNSN VREF OUT AP AN VSS gain_net
 xamp  AP AN OUT PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD VSS csa_amp
 xls4  C4 T4 TB4 VDDL AVDD VSS ls_up
 xls3  C3 T3 TB3 VDDL AVDD VSS ls_up

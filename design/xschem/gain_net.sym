@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -70 80 -70 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -70 -80 70 {}
-L 4 80 -70 80 70 {}
+L 4 -80 90 80 90 {}
+L 4 -80 -70 -80 90 {}
+L 4 80 -70 80 90 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=SNSP dir=in}
 L 7 -100 -50 -80 -50 {}
 T {SNSP} -75 -56 0 0 0.2 0.2 {}
@@ -29,6 +29,8 @@ T {AP} 75 24 0 1 0.2 0.2 {}
 B 5 97.5 47.5 102.5 52.5 {name=AN dir=out}
 L 7 80 50 100 50 {}
 T {AN} 75 44 0 1 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=VSS dir=inout}
+L 7 80 70 100 70 {}
+T {VSS} 75 64 0 1 0.2 0.2 {}
 T {@symname} 0 -100 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 75 0 0 0.25 0.25 {hcenter=true}
-T {Written by design/xschem/gen/amp_cells.py: edit the generator and run it again, not this file.} -80 100 0 0 0.15 0.15 {layer=8 hide=instance}
+T {@name} 0 95 0 0 0.25 0.25 {hcenter=true}

@@ -4,49 +4,51 @@ K {}
 V {}
 S {}
 E {}
-T {stage2} -200 -260 0 0 0.5 0.5 {}
-T {Written by design/xschem/gen/amp_cells.py: edit the generator and run it again, not this file.} -200 -228 0 0 0.25 0.25 {}
-T {stage2: NMOS common source, PMOS source load from PB, Miller Cc with Rz in series.} -200 -200 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=OUT}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=PB}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=AVDD}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 w=80u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 170 20 140 {lab=OUT}
-C {devices/lab_pin.sym} 20 140 3 0 {name=l_M1_D sig_type=std_logic lab=OUT}
-N -20 200 -50 200 {lab=IN}
-C {devices/lab_pin.sym} -50 200 0 0 {name=l_M1_G sig_type=std_logic lab=IN}
-N 20 230 20 260 {lab=VSS}
-C {devices/lab_pin.sym} 20 260 1 0 {name=l_M1_S sig_type=std_logic lab=VSS}
-N 20 200 50 200 {lab=VSS}
-C {devices/lab_pin.sym} 50 200 2 0 {name=l_M1_B sig_type=std_logic lab=VSS}
-T {common source: V_GS = V(DA) of the core at 430 uA; gm2 3.7 mS tt, 4.4 ff_cold, 2.9 ss_hot} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=M2 w=5u l=1u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
-N 1020 230 1020 260 {lab=OUT}
-C {devices/lab_pin.sym} 1020 260 1 0 {name=l_M2_D sig_type=std_logic lab=OUT}
-N 980 200 950 200 {lab=PB}
-C {devices/lab_pin.sym} 950 200 0 0 {name=l_M2_G sig_type=std_logic lab=PB}
-N 1020 170 1020 140 {lab=AVDD}
-C {devices/lab_pin.sym} 1020 140 3 0 {name=l_M2_S sig_type=std_logic lab=AVDD}
-N 1020 200 1050 200 {lab=AVDD}
-C {devices/lab_pin.sym} 1050 200 2 0 {name=l_M2_B sig_type=std_logic lab=AVDD}
-T {current-source load: 40 x PB unit = 400 uA (>= 250 uA pull-up)} 1040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RZ w=1u l=4.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 2000 170 2000 140 {lab=IN}
-C {devices/lab_pin.sym} 2000 140 3 0 {name=l_RZ_P sig_type=std_logic lab=IN}
-N 2000 230 2000 260 {lab=Z}
-C {devices/lab_pin.sym} 2000 260 1 0 {name=l_RZ_M sig_type=std_logic lab=Z}
-T {Rz 1.18 kOhm = (1 + C_L/Cc)/gm2 at ff_cold, C_L 5.75 pF: zero onto p2} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 200 0 0 {name=CC model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
-N 3000 170 3000 140 {lab=OUT}
-C {devices/lab_pin.sym} 3000 140 3 0 {name=l_CC_c0 sig_type=std_logic lab=OUT}
-N 3000 230 3000 260 {lab=Z}
-C {devices/lab_pin.sym} 3000 260 1 0 {name=l_CC_c1 sig_type=std_logic lab=Z}
-T {Miller Cc 1.49 pF: GBW = gm1/(2 pi Cc), crossover 8-15 MHz at beta 1/6} 3040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-N 0 470 0 440 {lab=OUT}
-C {devices/lab_pin.sym} 0 440 3 0 {name=l_CW1_c0 sig_type=std_logic lab=OUT}
-N 0 530 0 560 {lab=VSS}
-C {devices/lab_pin.sym} 0 560 1 0 {name=l_CW1_c1 sig_type=std_logic lab=VSS}
-T {wire load estimate: OUT route to the comparator} 40 540 0 0 0.2 0.2 {}
+L 3 -200 -340 1100 -340 {}
+L 3 1100 -340 1100 420 {}
+L 3 1100 420 -200 420 {}
+L 3 -200 420 -200 -340 {}
+T {stage2} -180 -320 0 0 0.5 0.5 {}
+T {NMOS common source, PMOS source load from PB, Miller Cc with Rz in series.} -180 -270 0 0 0.25 0.25 {}
+N 40 -200 360 -200 {lab=AVDD}
+N 360 -130 360 -200 {lab=AVDD}
+N 360 -100 360 -130 {lab=AVDD}
+N 40 -100 320 -100 {lab=PB}
+N 360 -70 360 0 {lab=OUT}
+N 360 0 360 30 {lab=OUT}
+N 360 30 360 230 {lab=OUT}
+N 360 0 800 0 {lab=OUT}
+N 800 0 960 0 {lab=OUT}
+N 800 0 800 70 {lab=OUT}
+N 360 30 200 30 {lab=OUT}
+N 200 30 200 60 {lab=OUT}
+N 200 120 200 150 {lab=Z}
+N 200 210 200 260 {lab=IN}
+N 40 260 200 260 {lab=IN}
+N 200 260 320 260 {lab=IN}
+N 360 260 360 290 {lab=VSS}
+N 360 290 360 360 {lab=VSS}
+N 800 130 800 360 {lab=VSS}
+N 40 360 360 360 {lab=VSS}
+N 360 360 800 360 {lab=VSS}
+C {devices/ipin.sym} 40 260 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} 960 0 0 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} 40 -100 0 0 {name=p3 lab=PB}
+C {devices/iopin.sym} 40 -200 0 1 {name=p4 lab=AVDD}
+C {devices/iopin.sym} 40 360 0 1 {name=p5 lab=VSS}
+C {devices/lab_pin.sym} 200 135 0 0 {name=l1 sig_type=std_logic lab=Z}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 260 0 0 {name=M1 w=80u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {common source at 430 uA, V_GS = V(DA):
+gm2 3.7 mS tt, 4.4 ff_cold, 2.9 ss_hot} 490 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -100 0 0 {name=M2 w=5u l=1u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
+T {load: 40 x PB unit = 400 uA
+(>= 250 uA pull-up)} 490 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 180 2 1 {name=RZ w=1u l=4.3u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+T {Rz 1.18 kOhm = (1 + C_L/Cc)/gm2 at ff_cold,
+with C_L 5.75 pF: zero onto p2} 170 165 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 90 0 0 {name=CC model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X text_size_5=0}
+T {Miller Cc 1.49 pF: GBW = gm1/(2 pi Cc),
+crossover 8-15 MHz at beta 1/6} 170 65 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+T {wire load: OUT route
+to the comparator} 890 80 0 0 0.2 0.2 {}
