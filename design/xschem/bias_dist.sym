@@ -25,4 +25,3 @@ L 7 80 30 100 30 {}
 T {VSS} 75 24 0 1 0.2 0.2 {}
 T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 55 0 0 0.25 0.25 {hcenter=true}
-T {Written by design/xschem/gen/amp_cells.py: edit the generator and run it again, not this file.} -80 80 0 0 0.15 0.15 {layer=8 hide=instance}

@@ -37,4 +37,3 @@ L 7 80 70 100 70 {}
 T {VSS} 75 64 0 1 0.2 0.2 {}
 T {@symname} 0 -120 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 95 0 0 0.25 0.25 {hcenter=true}
-T {Written by design/xschem/gen/cmp_cells.py: edit the generator and run it again, not this file.} -80 120 0 0 0.15 0.15 {layer=8 hide=instance}

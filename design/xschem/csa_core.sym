@@ -61,4 +61,3 @@ L 7 80 150 100 150 {}
 T {VSS} 75 144 0 1 0.2 0.2 {}
 T {@symname} 0 -200 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 175 0 0 0.25 0.25 {hcenter=true}
-T {Written by design/xschem/gen/amp_cells.py: edit the generator and run it again, not this file.} -80 200 0 0 0.15 0.15 {layer=8 hide=instance}

@@ -4,123 +4,99 @@ K {}
 V {}
 S {}
 E {}
-T {ls_up: VDDL to AVDD level shifter, cross-coupled hv PMOS, buffered outputs. OUT = AVDD when IN = VDDL.} -200 -260 0 0 0.5 0.5 {}
-T {Written by design/xschem/gen/cmp_cells.py: edit the generator and run it again, not this file.} -200 -228 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=OUT}
-C {devices/opin.sym} -400 80 0 0 {name=p3 lab=OUTB}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VDDL}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=AVDD}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 170 20 140 {lab=inb}
-C {devices/lab_pin.sym} 20 140 3 0 {name=l_MIN_D sig_type=std_logic lab=inb}
-N -20 200 -50 200 {lab=IN}
-C {devices/lab_pin.sym} -50 200 0 0 {name=l_MIN_G sig_type=std_logic lab=IN}
-N 20 230 20 260 {lab=VSS}
-C {devices/lab_pin.sym} 20 260 1 0 {name=l_MIN_S sig_type=std_logic lab=VSS}
-N 20 200 50 200 {lab=VSS}
-C {devices/lab_pin.sym} 50 200 2 0 {name=l_MIN_B sig_type=std_logic lab=VSS}
-T {VDDL inverter makes INB} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MIP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1020 230 1020 260 {lab=inb}
-C {devices/lab_pin.sym} 1020 260 1 0 {name=l_MIP_D sig_type=std_logic lab=inb}
-N 980 200 950 200 {lab=IN}
-C {devices/lab_pin.sym} 950 200 0 0 {name=l_MIP_G sig_type=std_logic lab=IN}
-N 1020 170 1020 140 {lab=VDDL}
-C {devices/lab_pin.sym} 1020 140 3 0 {name=l_MIP_S sig_type=std_logic lab=VDDL}
-N 1020 200 1050 200 {lab=VDDL}
-C {devices/lab_pin.sym} 1050 200 2 0 {name=l_MIP_B sig_type=std_logic lab=VDDL}
-T {VDDL inverter makes INB} 1040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MN1 w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2020 170 2020 140 {lab=x}
-C {devices/lab_pin.sym} 2020 140 3 0 {name=l_MN1_D sig_type=std_logic lab=x}
-N 1980 200 1950 200 {lab=IN}
-C {devices/lab_pin.sym} 1950 200 0 0 {name=l_MN1_G sig_type=std_logic lab=IN}
-N 2020 230 2020 260 {lab=VSS}
-C {devices/lab_pin.sym} 2020 260 1 0 {name=l_MN1_S sig_type=std_logic lab=VSS}
-N 2020 200 2050 200 {lab=VSS}
-C {devices/lab_pin.sym} 2050 200 2 0 {name=l_MN1_B sig_type=std_logic lab=VSS}
-T {pull-down: wide, gate only 1.08 V at ss_cold, must overpower MP1} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MN2 w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 3020 170 3020 140 {lab=y}
-C {devices/lab_pin.sym} 3020 140 3 0 {name=l_MN2_D sig_type=std_logic lab=y}
-N 2980 200 2950 200 {lab=inb}
-C {devices/lab_pin.sym} 2950 200 0 0 {name=l_MN2_G sig_type=std_logic lab=inb}
-N 3020 230 3020 260 {lab=VSS}
-C {devices/lab_pin.sym} 3020 260 1 0 {name=l_MN2_S sig_type=std_logic lab=VSS}
-N 3020 200 3050 200 {lab=VSS}
-C {devices/lab_pin.sym} 3050 200 2 0 {name=l_MN2_B sig_type=std_logic lab=VSS}
-T {same as MN1} 3040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MP1 w=0.6u l=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 530 20 560 {lab=x}
-C {devices/lab_pin.sym} 20 560 1 0 {name=l_MP1_D sig_type=std_logic lab=x}
-N -20 500 -50 500 {lab=y}
-C {devices/lab_pin.sym} -50 500 0 0 {name=l_MP1_G sig_type=std_logic lab=y}
-N 20 470 20 440 {lab=AVDD}
-C {devices/lab_pin.sym} 20 440 3 0 {name=l_MP1_S sig_type=std_logic lab=AVDD}
-N 20 500 50 500 {lab=AVDD}
-C {devices/lab_pin.sym} 50 500 2 0 {name=l_MP1_B sig_type=std_logic lab=AVDD}
-T {weak cross-coupled load} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 500 0 0 {name=MP2 w=0.6u l=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1020 530 1020 560 {lab=y}
-C {devices/lab_pin.sym} 1020 560 1 0 {name=l_MP2_D sig_type=std_logic lab=y}
-N 980 500 950 500 {lab=x}
-C {devices/lab_pin.sym} 950 500 0 0 {name=l_MP2_G sig_type=std_logic lab=x}
-N 1020 470 1020 440 {lab=AVDD}
-C {devices/lab_pin.sym} 1020 440 3 0 {name=l_MP2_S sig_type=std_logic lab=AVDD}
-N 1020 500 1050 500 {lab=AVDD}
-C {devices/lab_pin.sym} 1050 500 2 0 {name=l_MP2_B sig_type=std_logic lab=AVDD}
-T {weak cross-coupled load} 1040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MBON w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2020 470 2020 440 {lab=OUT}
-C {devices/lab_pin.sym} 2020 440 3 0 {name=l_MBON_D sig_type=std_logic lab=OUT}
-N 1980 500 1950 500 {lab=x}
-C {devices/lab_pin.sym} 1950 500 0 0 {name=l_MBON_G sig_type=std_logic lab=x}
-N 2020 530 2020 560 {lab=VSS}
-C {devices/lab_pin.sym} 2020 560 1 0 {name=l_MBON_S sig_type=std_logic lab=VSS}
-N 2020 500 2050 500 {lab=VSS}
-C {devices/lab_pin.sym} 2050 500 2 0 {name=l_MBON_B sig_type=std_logic lab=VSS}
-T {output inverter: drives ~100 fF of trim-switch gates} 2040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 500 0 0 {name=MBOP w=5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 3020 530 3020 560 {lab=OUT}
-C {devices/lab_pin.sym} 3020 560 1 0 {name=l_MBOP_D sig_type=std_logic lab=OUT}
-N 2980 500 2950 500 {lab=x}
-C {devices/lab_pin.sym} 2950 500 0 0 {name=l_MBOP_G sig_type=std_logic lab=x}
-N 3020 470 3020 440 {lab=AVDD}
-C {devices/lab_pin.sym} 3020 440 3 0 {name=l_MBOP_S sig_type=std_logic lab=AVDD}
-N 3020 500 3050 500 {lab=AVDD}
-C {devices/lab_pin.sym} 3050 500 2 0 {name=l_MBOP_B sig_type=std_logic lab=AVDD}
-T {output inverter: drives ~100 fF of trim-switch gates} 3040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MBBN w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 770 20 740 {lab=OUTB}
-C {devices/lab_pin.sym} 20 740 3 0 {name=l_MBBN_D sig_type=std_logic lab=OUTB}
-N -20 800 -50 800 {lab=y}
-C {devices/lab_pin.sym} -50 800 0 0 {name=l_MBBN_G sig_type=std_logic lab=y}
-N 20 830 20 860 {lab=VSS}
-C {devices/lab_pin.sym} 20 860 1 0 {name=l_MBBN_S sig_type=std_logic lab=VSS}
-N 20 800 50 800 {lab=VSS}
-C {devices/lab_pin.sym} 50 800 2 0 {name=l_MBBN_B sig_type=std_logic lab=VSS}
-T {output inverter OUTB} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MBBP w=5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1020 830 1020 860 {lab=OUTB}
-C {devices/lab_pin.sym} 1020 860 1 0 {name=l_MBBP_D sig_type=std_logic lab=OUTB}
-N 980 800 950 800 {lab=y}
-C {devices/lab_pin.sym} 950 800 0 0 {name=l_MBBP_G sig_type=std_logic lab=y}
-N 1020 770 1020 740 {lab=AVDD}
-C {devices/lab_pin.sym} 1020 740 3 0 {name=l_MBBP_S sig_type=std_logic lab=AVDD}
-N 1020 800 1050 800 {lab=AVDD}
-C {devices/lab_pin.sym} 1050 800 2 0 {name=l_MBBP_B sig_type=std_logic lab=AVDD}
-T {output inverter OUTB} 1040 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 800 0 0 {name=CWX model=cparasitic C=2f spiceprefix=X}
-N 2000 770 2000 740 {lab=x}
-C {devices/lab_pin.sym} 2000 740 3 0 {name=l_CWX_c0 sig_type=std_logic lab=x}
-N 2000 830 2000 860 {lab=VSS}
-C {devices/lab_pin.sym} 2000 860 1 0 {name=l_CWX_c1 sig_type=std_logic lab=VSS}
-T {wire: internal} 2040 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 800 0 0 {name=CWY model=cparasitic C=2f spiceprefix=X}
-N 3000 770 3000 740 {lab=y}
-C {devices/lab_pin.sym} 3000 740 3 0 {name=l_CWY_c0 sig_type=std_logic lab=y}
-N 3000 830 3000 860 {lab=VSS}
-C {devices/lab_pin.sym} 3000 860 1 0 {name=l_CWY_c1 sig_type=std_logic lab=VSS}
-T {wire: internal} 3040 840 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 200 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} 1080 230 0 0 {name=p2 lab=OUT}
+C {devices/opin.sym} 1520 230 0 0 {name=p3 lab=OUTB}
+C {devices/iopin.sym} 40 0 2 0 {name=p4 lab=VDDL}
+C {devices/iopin.sym} 300 0 2 0 {name=p5 lab=AVDD}
+C {devices/iopin.sym} 40 440 2 0 {name=p6 lab=VSS}
+T {ls_up: VDDL to AVDD level shifter. OUT = AVDD when IN = VDDL.} 40 -100 0 0 0.4 0.4 {}
+T {VDDL inverter} 100 -40 0 0 0.25 0.25 {}
+T {cross-coupled hv PMOS, hv NMOS pull-downs} 420 -40 0 0 0.25 0.25 {}
+T {output inverters} 900 -40 0 0 0.25 0.25 {}
+N 40 0 160 0 {}
+N 300 0 1400 0 {}
+N 40 440 1400 440 {}
+N 40 200 100 200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 100 0 0 {name=MIP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 160 0 160 70 {}
+N 160 70 160 100 {}
+T {VDDL inverter
+makes inb} 180 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 300 0 0 {name=MIN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 160 300 160 330 {}
+N 160 330 160 440 {}
+T {VDDL inverter} 180 338 0 0 0.2 0.2 {}
+N 120 100 100 100 {}
+N 100 100 100 360 {}
+N 120 300 100 300 {}
+N 160 130 160 270 {}
+N 160 250 660 250 {}
+C {devices/lab_wire.sym} 300 250 0 0 {name=l1 sig_type=std_logic lab=inb}
+N 660 250 660 360 {}
+N 660 360 680 360 {}
+N 100 360 380 360 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 1 {name=MP1 w=0.6u l=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 420 0 420 70 {}
+N 420 70 420 100 {}
+T {weak cross-coupled
+load} 400 138 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 100 0 0 {name=MP2 w=0.6u l=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 720 0 720 70 {}
+N 720 70 720 100 {}
+T {weak cross-coupled
+load} 740 138 0 0 0.2 0.2 {}
+N 420 130 420 330 {}
+N 720 130 720 330 {}
+C {devices/lab_wire.sym} 420 300 0 0 {name=l2 sig_type=std_logic lab=x}
+C {devices/lab_wire.sym} 720 300 0 1 {name=l3 sig_type=std_logic lab=y}
+N 460 100 460 180 {}
+N 460 180 720 180 {}
+N 680 100 680 210 {}
+N 420 210 900 210 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 360 0 0 {name=MN1 w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 420 360 420 390 {}
+N 420 390 420 440 {}
+T {pull-down 6u: gate only 1.08 V
+at ss_cold, must beat MP1} 440 398 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 360 0 0 {name=MN2 w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 720 360 720 390 {}
+N 720 390 720 440 {}
+T {same as MN1} 740 398 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 270 0 1 {name=CWX model=cparasitic C=2f spiceprefix=X}
+N 840 210 840 240 {}
+N 840 300 840 440 {}
+T {wire: internal} 825 292 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 100 0 0 {name=MBOP w=5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 960 0 960 70 {}
+N 960 70 960 100 {}
+T {OUT inverter: ~100 fF
+of trim-switch gates} 980 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 360 0 0 {name=MBON w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 960 360 960 390 {}
+N 960 390 960 440 {}
+T {OUT inverter, NMOS} 980 398 0 0 0.2 0.2 {}
+N 920 100 900 100 {}
+N 900 100 900 360 {}
+N 900 360 920 360 {}
+N 960 130 960 330 {}
+N 960 230 1080 230 {}
+C {devices/lab_pin.sym} 1200 230 0 0 {name=l4 sig_type=std_logic lab=y}
+N 1200 230 1340 230 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 290 0 1 {name=CWY model=cparasitic C=2f spiceprefix=X}
+N 1260 230 1260 260 {}
+N 1260 320 1260 440 {}
+T {wire: internal} 1245 330 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 100 0 0 {name=MBBP w=5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1400 0 1400 70 {}
+N 1400 70 1400 100 {}
+T {OUTB inverter} 1420 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 360 0 0 {name=MBBN w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1400 360 1400 390 {}
+N 1400 390 1400 440 {}
+T {OUTB inverter, NMOS} 1420 398 0 0 0.2 0.2 {}
+N 1360 100 1340 100 {}
+N 1340 100 1340 360 {}
+N 1340 360 1360 360 {}
+N 1400 130 1400 330 {}
+N 1400 230 1520 230 {}

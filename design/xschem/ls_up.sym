@@ -31,4 +31,3 @@ L 7 80 50 100 50 {}
 T {VSS} 75 44 0 1 0.2 0.2 {}
 T {@symname} 0 -100 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 75 0 0 0.25 0.25 {hcenter=true}
-T {Written by design/xschem/gen/cmp_cells.py: edit the generator and run it again, not this file.} -80 100 0 0 0.15 0.15 {layer=8 hide=instance}

@@ -28,4 +28,3 @@ L 7 80 40 100 40 {}
 T {VSS} 75 34 0 1 0.2 0.2 {}
 T {@symname} 0 -90 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 65 0 0 0.25 0.25 {hcenter=true}
-T {Written by design/xschem/gen/amp_cells.py: edit the generator and run it again, not this file.} -80 90 0 0 0.15 0.15 {layer=8 hide=instance}
