@@ -48,7 +48,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 340 120 0 0 {name=M2 w=10u l=2u ng=2 m=1 model=sg
 T {1:1 with M1: 10 uA into M3} 480 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -120 0 0 {name=M3 w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PB unit at 10 uA: tail m=10 100 uA,
-stage-2 load m=40 400 uA} 260 -180 0 1 0.2 0.2 {}
+stage-2 load m=80 800 uA} 260 -180 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -120 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X text_size_5=0}
 T {0.6 pF: holds VSG of the
 PB family on AVDD steps} 640 -140 0 0 0.2 0.2 {}

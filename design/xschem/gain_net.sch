@@ -64,28 +64,28 @@ C {devices/lab_pin.sym} 300 780 0 0 {name=l6 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 300 860 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 300 940 0 0 {name=l8 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 300 1020 0 0 {name=l9 sig_type=std_logic lab=N4}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-T {R = 10.0 kOhm: unit of 12, one
-geometry, ratio error < 0.1%} 260 -10 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R2 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+T {R = 5.0 kOhm: unit of 12, one geometry,
+ratio error < 0.1%; low R, short divider pole} 260 -10 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R2 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 T {5R: five units in series} 260 250 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 180 0 0 {name=R3 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=R4 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 300 340 0 0 {name=R5 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 300 420 0 0 {name=R6 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 300 640 0 0 {name=R7 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 180 0 0 {name=R3 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=R4 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 340 0 0 {name=R5 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 420 0 0 {name=R6 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 640 0 0 {name=R7 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 T {R, same unit} 260 630 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 740 0 0 {name=R8 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 740 0 0 {name=R8 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 T {5R from OUT} 260 890 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 820 0 0 {name=R9 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=R10 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 300 980 0 0 {name=R11 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/rppd.sym} 300 1060 0 0 {name=R12 w=2u l=76.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/cap_cmim.sym} 480 260 0 0 {name=CFP model=cap_cmim w=11u l=11u m=1 spiceprefix=X text_size_5=0}
-T {Cf 0.18 pF: 5R Cf = R C_in,
-with C_in 0.9 pF (pair cgg + wire):
-flat beta = 1/6} 500 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 900 0 0 {name=CFN model=cap_cmim w=11u l=11u m=1 spiceprefix=X text_size_5=0}
+C {sg13g2_pr/rppd.sym} 300 820 0 0 {name=R9 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=R10 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 980 0 0 {name=R11 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 300 1060 0 0 {name=R12 w=2u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/cap_cmim.sym} 480 260 0 0 {name=CFP model=cap_cmim w=14u l=14u m=1 spiceprefix=X text_size_5=0}
+T {Cf 0.29 pF: 5R Cf a little above R C_in,
+a lead that holds ss_hot and ff_hot
+with one cmim (x1.1 wcs, x0.9 bcs)} 500 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 900 0 0 {name=CFN model=cap_cmim w=14u l=14u m=1 spiceprefix=X text_size_5=0}
 T {Cf, same as CFP} 500 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 660 260 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 T {wire load estimate} 750 240 0 0 0.2 0.2 {}

@@ -37,18 +37,18 @@ C {devices/ipin.sym} 40 -100 0 0 {name=p3 lab=PB}
 C {devices/iopin.sym} 40 -200 0 1 {name=p4 lab=AVDD}
 C {devices/iopin.sym} 40 360 0 1 {name=p5 lab=VSS}
 C {devices/lab_pin.sym} 200 135 0 0 {name=l1 sig_type=std_logic lab=Z}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 260 0 0 {name=M1 w=80u l=0.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {common source at 430 uA, V_GS = V(DA):
-gm2 3.7 mS tt, 4.4 ff_cold, 2.9 ss_hot} 490 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -100 0 0 {name=M2 w=5u l=1u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
-T {load: 40 x PB unit = 400 uA
-(>= 250 uA pull-up)} 490 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 180 2 1 {name=RZ w=1u l=4.3u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-T {Rz 1.18 kOhm = (1 + C_L/Cc)/gm2 at ff_cold,
-with C_L 5.75 pF: zero onto p2} 170 165 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 90 0 0 {name=CC model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X text_size_5=0}
-T {Miller Cc 1.49 pF: GBW = gm1/(2 pi Cc),
-crossover 8-15 MHz at beta 1/6} 170 65 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 260 0 0 {name=M1 w=160u l=0.5u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {common source at 800 uA, V_GS = V(DA):
+p2 = gm2/C_L far above the 25 MHz crossover} 490 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -100 0 0 {name=M2 w=5u l=1u ng=1 m=80 model=sg13_hv_pmos spiceprefix=X}
+T {load: 80 x PB unit = 800 uA:
+pull-up 140 V/us into 5.6 pF} 490 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 180 2 1 {name=RZ w=1u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+T {Rz 1.6 kOhm, above (1 + C_L/Cc)/gm2:
+the zero leads, damps the step at ff_hot} 170 165 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 90 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X text_size_5=0}
+T {Miller Cc 0.94 pF: GBW = gm1/(2 pi Cc),
+crossover 15-25 MHz at beta 1/6} 170 65 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
 T {wire load: OUT route
 to the comparator} 890 80 0 0 0.2 0.2 {}
