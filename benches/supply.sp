@@ -9,6 +9,9 @@ xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
 Vgen gen 0 0.05
+* a defined start for the comparator's SR latch (a symmetric latch held by its
+* inputs stays balanced in a noiseless run, drawing crossbar current)
+.ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
