@@ -2,6 +2,8 @@
 #   make                  leaf netlists (xschem) and the trim engine for d_cosim
 #   make check            tcltest files, then signoff run on every configuration
 #   make sim BENCH=top CORNER=tt   one bench at one corner, while designing
+#   make crossings        the crossing corners (doc/crossings.md), outside CI
+#   make plots            doc/csa_core_schematic.png and doc/csa_core_layout.png
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -14,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: all netlists cosim layout check sim clean
+.PHONY: all netlists cosim layout check sim crossings plots clean
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -58,6 +60,19 @@ check: all
 
 sim: all
 	signoff sim signoff/erdel_sense.toml $(BENCH) --corner $(CORNER)
+
+# corners outside the locked set, outside CI: writes doc/crossings.md
+crossings: all
+	tclsh scripts/crossings.tcl doc/crossings.md
+
+# the committed pictures of the core (outside CI; rsvg-convert from librsvg2-bin)
+plots: all
+	HOME=$(CURDIR)/build/home xschem -q -x --rcfile $(XSCHEMRC) --preinit 'set dark_colorscheme 0' \
+	  --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/xschem' \
+	  --svg --plotfile $(CURDIR)/build/csa_core_schematic.svg design/xschem/csa_core.sch
+	rsvg-convert -b white -z 1.2 build/csa_core_schematic.svg -o doc/csa_core_schematic.png
+	klayout -b -r layout/plot.rb -rd gds=$(LAYOUT) -rd out=build/csa_core_layout.png -rd width=1400
+	convert build/csa_core_layout.png -colors 64 doc/csa_core_layout.png
 
 clean:
 	rm -rf build

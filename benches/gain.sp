@@ -2,13 +2,26 @@ erdel-sense gain: closed-loop DC gain and input-pair headroom (rows gain, R5)
 * DC: SNSP at 20 and 80 mV through 50 Ohm; gain_vv = (OUT80 - OUT20)/60 mV, taken
 * against the source (so the bench's own 50 Ohm counts). Code 16 (blank fuse).
 * pair_vsd_margin_mv: at 0 V input, V_SD of the input pair minus its saturation
-* voltage V_DSsat (the PSP model's vdss), the worse of the two devices (R5).
+* voltage V_DSsat, the worse of the two devices (R5). The core is extracted, so its
+* devices cannot be probed by name: V_DSsat is the PSP model's vdss of a replica of
+* each pair device (same size), its terminals held at the voltages that device has
+* in the amplifier's operating point. The replicas are bench instruments, outside
+* the amplifier.
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
 Vgen gen 0 0.02
+* replicas of MPA (gate AN, drain DA) and MPB (gate AP, drain OUT1)
+XRA rad rag ras AVDD sg13_hv_pmos w=300u l=1u ng=20 m=1
+XRB rbd rbg rbs AVDD sg13_hv_pmos w=300u l=1u ng=20 m=1
+Vrad rad 0 0
+Vrag rag 0 0
+Vras ras 0 0
+Vrbd rbd 0 0
+Vrbg rbg 0 0
+Vrbs rbs 0 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -18,10 +31,22 @@ echo "gain_vv = $&gain_vv"
 * R5 headroom: inputs at 0 V, the pair's V_SD against the model's V_DSsat
 alter vgen dc = 0
 op
+let vt = v(xdut.xamp.xcore.tail)
+let vda = v(xdut.xamp.xcore.da)
+let vo1 = v(xdut.xamp.out1)
+let van = v(xdut.an)
+let vap = v(xdut.ap)
+alter vras dc = $&vt
+alter vrag dc = $&van
+alter vrad dc = $&vda
+alter vrbs dc = $&vt
+alter vrbg dc = $&vap
+alter vrbd dc = $&vo1
+op
 let vsd_a = v(xdut.xamp.xcore.tail) - v(xdut.xamp.xcore.da)
 let vsd_b = v(xdut.xamp.xcore.tail) - v(xdut.xamp.out1)
-let sat_a = abs(@n.xdut.xamp.xcore.xmpa.nsg13_hv_pmos[vdss])
-let sat_b = abs(@n.xdut.xamp.xcore.xmpb.nsg13_hv_pmos[vdss])
+let sat_a = abs(@n.xra.nsg13_hv_pmos[vdss])
+let sat_b = abs(@n.xrb.nsg13_hv_pmos[vdss])
 let m_a = (vsd_a - sat_a)*1000
 let m_b = (vsd_b - sat_b)*1000
 let pair_vsd_margin_mv = (m_a + m_b - abs(m_a - m_b))/2
