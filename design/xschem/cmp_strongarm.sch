@@ -144,7 +144,7 @@ N 1540 600 1540 760 {}
 T {wire: CK from ls_up,
 ~150 um} 1525 605 0 1 0.2 0.2 {}
 N 1580 320 2060 320 {}
-C {devices/lab_pin.sym} 1580 320 0 0 {name=l14 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 1580 320 0 0 {name=l14 sig_type=std_logic lab=avdd_sw}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 400 0 0 {name=MCK1P w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1660 320 1660 370 {}
 N 1660 370 1660 400 {}
@@ -195,7 +195,20 @@ N 2140 600 2140 760 {}
 T {wire: ckb to tail
 and resets} 2155 605 0 0 0.2 0.2 {}
 N 2300 0 5440 0 {}
-C {devices/lab_pin.sym} 2300 0 0 0 {name=l18 sig_type=std_logic lab=AVDD}
+C {devices/lab_wire.sym} 2360 0 0 0 {name=l18 sig_type=std_logic lab=avdd_sw}
+C {sg13g2_pr/rppd.sym} 2240 -40 0 0 {name=RSW w=2u l=7.6u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+N 2240 -70 2240 -100 {}
+C {devices/lab_pin.sym} 2240 -100 3 0 {name=l70 sig_type=std_logic lab=AVDD}
+N 2240 -10 2240 0 {}
+N 2240 0 2260 0 {}
+N 2260 0 2300 0 {}
+T {switching supply: 1 kOhm and 2.4 pF (2.4 ns)
+keep the latch's and CK buffer's current
+spikes off AVDD, which kicked VREF through
+the preamp (kick_top 0.27 mV at ff_cold)} 2100 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2260 300 0 0 {name=CSW model=cap_cmim w=40u l=40u m=1 spiceprefix=X text_size_5=0}
+N 2260 0 2260 270 {}
+N 2260 330 2260 760 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 80 0 0 {name=MLT w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2940 0 2940 50 {}
 N 2940 50 2940 80 {}

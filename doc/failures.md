@@ -1,8 +1,9 @@
 # erdel-sense: design failures
 
-Each failure met while building the design, its cause and its fix. Every figure is
-from a schematic simulation (xschem netlists, estimated wire loads) at the corner
-named; nothing is drawn yet. Items 1-10 and 17-20 were met in the block designers'
+Each failure met while building the design, its cause and its fix. Items 1-20 are
+from the first circuit, on the schematic (xschem netlists, estimated wire loads) at
+the corner named; items 21-29 from the drawn schematics, the damping of the step and
+the drawn core, each naming its run and netlist. Items 1-10 and 17-20 were met in the block designers'
 own decks while the cells were designed (those decks are not kept in the
 repository); items 11-16 in the project's benches (benches/): items 11-14 in
 single-bench runs (`signoff sim ... --corner tt`, or benches/trim.tcl on one
@@ -100,3 +101,67 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     so the outputs stayed unknown until the first clock. The throw-away test bench
     now drops rst_n at 0.5 ns; the reset test of the logic (not built yet) must hold
     to the same rule.
+
+## Damping the step, drawn schematics, drawn core
+
+21. **Settling set by ringing and a slow tail, and the slowest corner missing from the
+    lock (ff_hot: 83.3 ns, tt: 72.8 ns, overshoot 1.3% at tt; settle bench, schematic,
+    before any size change).** The loop's crossover was 8.9 MHz at ss_hot, and Cf
+    (cmim) against the pair's input capacitance moves oppositely at ss and ff, so the
+    feedback divider (R 10 kOhm, a pole near 18 MHz) added a code- and corner-dependent
+    lag: 5.1% overshoot at ff_hot, code 0, once the tail alone was raised. Three
+    attempts, in a design deck sweeping the sizes (tail 150 uA; stage 2 600 uA; R 5 kOhm
+    with Cf 0.25-0.29 pF) each fixed one end and broke the other. Fixed: R = 5 kOhm
+    (divider pole twice as high), stage 2 at 800 uA with a 160u/0.5u device, Cc 0.94
+    pF, Rz 1.6 kOhm (zero a little below p2, a lead at ff_hot), Cf 0.29 pF judged at
+    ss_hot and ff_hot together; the core untouched (its trim LSB follows the pair's
+    I/gm). On the extracted core: 71.5 ns worst (ss_hot), overshoot 0.79% worst
+    (ff_hot), lowest crossover 13.2 MHz (ss_hot), phase margin 71.0 deg worst.
+22. **A raised tail would have shrunk the step out of its row.** 150 uA in the pair
+    moves I/gm and so the LSB by about 15% (0.84 -> 0.96 mV against the 1.0 mV step
+    row) and would have re-cut the trim units and the drawn array. Kept at 100 uA;
+    bandwidth came from Cc and stage 2 instead (item 21).
+23. **Supply current 1.56 mA at ff_hot (supply bench, schematic).** The comparator's
+    NAND SR latch, held by both inputs high while the comparator resets, sat at its
+    balanced point (q = qb = 1.26 V) in the operating point that starts the transient,
+    and a noiseless run never leaves it: crossbar current in the latch and in ls_dn
+    (163 uA of VDDL). A real latch resolves; the bench did not. Fixed in
+    benches/supply.sp: `.ic` gives the latch a defined start; 1.03 mA at ff_hot.
+24. **signoff dropped the trim legs.** csa_core is drawn with two instances of a
+    trim_leg subcircuit; signoff reads one .subckt of kit devices per cell and left
+    the two instance lines out without a word, so the amplifier ran with open legs
+    (gain 3e-12 V/V). xschem's own flat netlist also lost them. Fixed: the Makefile
+    flattens each leaf netlist with scripts/flatten.tcl (tcltest tests/flatten.test);
+    netgen finds the flattened csa_core equal to the generated one ("Circuits match
+    uniquely").
+25. **xschem netlisted csa_core with "trim_leg IS MISSING" and exit 0.** Run from the
+    project root, xschem does not look beside the schematic for a project symbol.
+    Fixed: the Makefile appends design/xschem to XSCHEM_LIBRARY_PATH and fails on a
+    missing symbol.
+26. **The pair headroom row lost its probe.** The gain bench read the PSP model's
+    vdss of MPA and MPB by device name; the extracted core has its devices renumbered
+    (one a finger), so ngspice stopped with "no such device". Fixed: a replica of each
+    pair device in the bench, its terminals held at that device's voltages from the
+    amplifier's operating point; at ss_hot 327.05 mV against 327.05 mV from the
+    schematic probe.
+27. **The kit's MOS generator with gate vias failed M2.b on every device (layout
+    script).** With `viagate 100`, the gate's Metal2 lands 0.105 um from the source
+    and drain Metal2 (rule 0.21 um). Fixed: devices generated with `viagate 0`, gate
+    vias drawn 1 um out from the gate strip by layout/csa_core.tcl.
+28. **Netlist comparisons before the size changes.** Every leaf was netlisted from
+    the generated .sch and from the drawn one, and the sorted device lines compared:
+    bias_dist, stage2, cmp_strongarm, ls_up and ls_dn identical; gain_net identical
+    but for its new VSS port (bodies and wire loads from node 0 to VSS); csa_core
+    equal to the generated one with the fixed degeneration as ten units (netgen), the
+    change simulated again for span and step before drawing (trim bench, tt, nominal
+    sample: LSB 0.837 mV, span -13.39 / +12.55 mV, steps 0.826-0.840 mV).
+29. **Kickback over its row at ff_cold once the core was extracted and the step
+    damped (top bench, ff_cold: kick_top 0.271 mV against 0.25).** The spike came
+    through the supply: the latch's and the CK buffer's current spikes at the clock
+    edge bounce AVDD (1 Ohm in the bench), the comparator's large preamp pair couples
+    that to its INN, and INN is VREF behind only 50 Ohm. With the bench's AVDD made
+    stiff the same run read 0.048 mV. Fixed in cmp_strongarm: the CK buffer, the
+    latch, the SR latch and the output buffers run from avdd_sw, fed through 1 kOhm
+    rppd and held by 2.4 pF cmim (2.4 ns); the preamp stays on AVDD. ff_cold 0.119 mV
+    (top bench, extracted core).
+
