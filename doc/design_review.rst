@@ -1,23 +1,156 @@
-# erdel-sense: design-review table
+erdel-sense: design-review table
+================================
 
-Each finding of the plan's review (the design review of the plan, R1-R8) and of the
-second review (issue 4, cases 1-3), the test or run that covers it, and its state
-now. "Schematic" means the xschem netlists of the leaves with estimated wire loads;
-nothing is drawn yet. Every figure in the state column comes from one run: CI's
-`.ci/run` (`make check`, which runs `signoff run signoff/erdel_sense.toml`) on a clean
-clone of commit 69dc744 with an empty HOME, on the schematic, as in the README's
-results table; the two figures of the first full run are named where they stand.
+Each finding of the design reviews, the test or run that covers it, and its state
+now: the plan's review (R1-R8), the second review's cases (S1-S3), the review of the
+first circuit (D1-D7) and the review of the changed plan (E1-E5). Unless a row says
+otherwise, every figure in the state column comes from the CI run of record named in
+the README (`.ci/run` on a clean clone, which runs `signoff run` whole on
+signoff/erdel_sense.toml and signoff/csa_core.toml), with csa_core **extracted** from
+its drawn layout and the other leaves as their **schematics** (xschem netlists with
+estimated wire loads), at the five corners tt, ss_hot, ss_cold, ff_cold, ff_hot;
+mismatch rows over 30 fixed seeds at tt.
 
-| id | finding, in short | covered by | state |
-|---|---|---|---|
-| R1 | The comparator's switched input pair kicks charge onto OUT (6 pF, recovering slowly) but not onto VREF (50 Ohm): mV-sized error at the decision | cmp_strongarm has a continuously biased preamp ahead of the StrongARM latch; trim and top benches print kick_mv (change of OUT - VREF during the decision of bit 0) | met on the schematic: row kick_top 0.161 mV worst (ff_cold), row kick_trim 0.103 mV worst over 30 samples; limit 0.25 mV |
-| R2 | Phase margin does not close at ff_cold with the plan's minima | loop bench: Tian double injection broken at OUT, worst of codes 0/16/31 with the comparator in reset and latched, every corner; Rz sized for the real OUT load; Cf across each 5R | met on the schematic at every corner (row phase_margin) |
-| R3 | Offsets must be referred to the sense input, and the trim LSB set there (0.8 mV = 4.0 mV at OUT = 0.667 mV at the op-amp inputs) | trim bench prints trim_lsb_mv, trim_span_lo_mv, trim_span_hi_mv beside offset_27_mv, all at the sense input | met on the schematic: LSB 0.82-0.85 mV at tt, 27 C over 30 samples |
-| R4 | Hot drift budget must carry the 27 C residual: (1 + a) r + a V0 | trim bench: offset_hot_mv and offset_cold_mv over 30 samples with the code trimmed at 27 C (same draws); pair 300 um2, mirror 300 um2; trim_drift_hot and trim_drift_cold print a | met on the schematic over 30 samples: 0.849 mV at 125 C, 0.545 mV at -40 C; a = +0.21 hot, -0.15 cold (LSB drift); held-out seeds not run |
-| R5 | Headroom at the wrong end: I_D R_deg grows 43% from ss_cold to ss_hot | gain bench prints pair_vsd_margin_mv (pair V_SD minus the model's V_DSsat at 0 V input) at every corner | met on the schematic, row pair_headroom: 327 mV worst (ss_hot) |
-| R6 | Trim switches sized to 2% of a segment would put a code-dependent pole at crossover | one rule Ron = 0.25 x segment for every bit, array at the VSS end; settle and loop benches take the worst of codes 0, 16, 31 | met on the schematic (settle_1pct, phase_margin) |
-| R7 | Minor: CK buffer, SR latch, one fixed unit for the c = 16 null, GBW target, input range, may_fail guards | buffer and SR latch inside cmp_strongarm; a dummy unit on each leg (held shorted on one side, open on the other) puts the null at c = 16; settle's may_fail; top bench prints ls_up_delay_ns | built; delays printed by the top bench |
-| R8 | A blank part (fuse 00000) would sit at code 0 | applied code = FUSE xor 10000 in rtl/trim_engine.sv; the top and trim benches apply the word through FUSE as a tester fuses it; the benches without the engine start from word 00000 = code 16 | built; top bench shows code_applied after fusing |
-| I4.1 | Settling and gain must be measured on the extracted core, not the schematic | not possible before the core is drawn: rows settle_1pct and gain stay in signoff/pending until the settle and gain decks run on the extracted csa_core inside the full amplifier at every corner | open, pending (csa_core not drawn) |
-| I4.2 | No bench measures the trim span and step, so a short array passes every offset row | trim bench sweeps all 32 codes at 27, -40 and 125 C on each sample; it prints no trimmed offset unless the 27 C ends reach -12 and +12 mV and every step is 0.8 +- 0.2 mV | fixed: rows trim_span_low, trim_span_high, trim_step_low, trim_step_high, met on the schematic over 30 samples; the first full `signoff run` (commit 912fe27, schematic) missed +12 mV on 8 samples (11.88 mV worst), fixed by a longer rsil unit (docs/failures.md) |
-| I4.3 | The hot budget drops the trim noise, which the fused code keeps | the .noise estimate of the decision noise (preamp output noise over its gain from the sense input) is added to all three trimmed offsets, scaled by 1 + a(T) at -40 and 125 C; a is printed per sample | fixed: 0.06 mV rms at tt, in the three trimmed-offset rows; a = +0.21 at 125 C, under the 0.28 the case asks for |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding, in short
+     - covered by
+     - state
+   * - R1
+     - The comparator's switched input pair kicks charge onto OUT (5 pF, slow to
+       recover) but not onto VREF (50 Ohm): mV-sized error at the decision
+     - cmp_strongarm holds its large pair in a continuously biased, cascoded preamp
+       ahead of the StrongARM latch, and runs its switching parts from a filtered
+       supply (avdd_sw); the trim and top benches print kick_mv (change of OUT - VREF
+       during the decision of bit 0); rows kick_top, kick_trim
+     - met: kick_top KICK_TOP; kick_trim KICK_TRIM; limit 0.25 mV. Once missed on the
+       extracted core (0.271 mV at ff_cold, AVDD bounce; doc/failures.md item 29)
+   * - R2
+     - Phase margin does not close at ff_cold with the plan's minima
+     - loop bench: Tian double injection broken at OUT, worst of codes 0/16/31 with
+       the comparator in reset and latched, every corner; Rz above (1 + C_L/Cc)/gm2;
+       Cf across each 5R
+     - met: phase_margin PM_WORST worst; limit 55 deg
+   * - R3
+     - Offsets must be referred to the sense input, and the LSB set there (0.8 mV = 4.0
+       mV at OUT = 0.667 mV at the op-amp inputs)
+     - trim bench prints trim_lsb_mv, trim_span_lo_mv, trim_span_hi_mv beside
+       offset_27_mv, all at the sense input; core bench prints the span at the op-amp
+       inputs
+     - met: span TRIM_SPAN over 30 samples (27 C); core_trim_span CORE_SPAN (tt,
+       extracted core) against 20.7 mV
+   * - R4
+     - Hot drift budget must carry the 27 C residual: (1 + a) r + a V0
+     - trim bench: offset_hot_mv and offset_cold_mv over 30 samples with the code
+       trimmed at 27 C (same draws); pair and mirror 300 um2; trim_drift_hot and
+       trim_drift_cold print a
+     - met: OFF_HOT at 125 C, OFF_COLD at -40 C worst over 30 samples; held-out seeds
+       not run
+   * - R5
+     - Headroom at the wrong end: I_D R_deg grows 43% from ss_cold to ss_hot
+     - gain bench prints pair_vsd_margin_mv (V_SD of each pair device minus the vdss of
+       a replica biased as that device, at 0 V input) at every corner
+     - met: pair_headroom HEADROOM worst (ss_hot)
+   * - R6
+     - Trim switches sized to 2% of a segment would put a code-dependent pole at
+       crossover
+     - one rule Ron = 0.24 x segment for every bit, array at the VSS end; settle and
+       loop benches take the worst of codes 0, 16, 31
+     - met: settle_1pct and phase_margin at every corner, worst code included
+   * - R7
+     - Minor: CK buffer, SR latch, one fixed unit for the c = 16 null, GBW target, input
+       range, may_fail guards
+     - buffer and SR latch inside cmp_strongarm; a dummy unit on each leg puts the
+       null at c = 16; settle's may_fail; top bench prints ls_up_delay_ns and
+       cmp_delay_ns
+     - built; delays printed by the top bench at every corner
+   * - R8
+     - A blank part (fuse 00000) would sit at code 0
+     - applied code = FUSE xor 10000 in rtl/trim_engine.sv; the top and trim benches
+       apply the word through FUSE as a tester fuses it
+     - built; the top bench shows code_applied after fusing; the logic bench is not
+       built yet (signoff/pending)
+   * - S1
+     - Settling and gain must be measured on the extracted core, not the schematic
+     - csa_core's [[cell]] in signoff/erdel_sense.toml has its layout: every bench
+       simulates the extracted core inside the whole amplifier at every corner
+     - met: settle_1pct SETTLE_WORST worst, gain GAIN_RANGE, on the extracted core
+   * - S2
+     - No bench measured the trim span and step, so a short array passed every offset
+       row
+     - trim bench sweeps all 32 codes at 27, -40 and 125 C on each sample, prints no
+       trimmed offset unless the 27 C ends reach -12/+12 mV and every step is 0.8 +-
+       0.2 mV; rows trim_span_low/high, trim_step_low/high
+     - met: STEPS over 30 samples
+   * - S3
+     - The hot budget dropped the trim noise, which the fused code keeps
+     - the .noise estimate of the decision noise is added to all three trimmed
+       offsets, scaled by 1 + a(T) at -40 and 125 C
+     - built: 0.06 mV rms at tt, in the three trimmed-offset rows
+   * - D1
+     - The slowest settling was at ff_hot (84 ns, 3.7% overshoot), a corner the lock
+       missed
+     - fifth corner ff_hot in the lock; settle bench prints overshoot_pct; the step
+       damped (gain network 5 kOhm, Cf 0.29 pF, stage 2 800 uA, Cc 0.94 pF, Rz 1.6
+       kOhm; doc/failures.md item 21)
+     - met: settle_1pct_80ns at every corner, SETTLE_WORST worst; overshoot OS_WORST
+       worst (settle bench at five corners)
+   * - D2
+     - Thin margins before extraction: fit delay 27.0 ns, phase margin 64.9 deg
+     - top and loop benches on the extracted core at five corners
+     - met: ramp_fit_delay FIT_WORST worst (limit 30, aim 25); phase_margin PM_WORST
+       worst (aim 60); lowest crossover UGF_LOW
+   * - D3
+     - Leaf schematics were rows of devices with a label on every pin, written by a
+       Python generator
+     - every leaf drawn in xschem; the trim legs typed out by
+       design/xschem/trim_leg.tcl (tests/trim_leg.test checks the committed output);
+       netlists compared before any size change (doc/failures.md item 28);
+       doc/csa_core_schematic.png
+     - done; no Python in the project
+   * - D4
+     - gain_net had no VSS port
+     - VSS port; bodies and wire loads on it
+     - done: gain and settle benches at five corners
+   * - D5
+     - The loop bench reused measure names and printed the highest crossover
+     - every measure preset per case; ugf_mhz is the lowest crossover of the six cases
+     - done: loop bench at five corners
+   * - D6
+     - Power-up: with VDDL absent, ls_up holds a random code
+     - datasheet states the order; a bench shows both supply orders and an aborted
+       search
+     - open: the power-up bench and the datasheet are not built yet (signoff/pending)
+   * - D7
+     - Review table and pending list named issues and an order of work
+     - this file; signoff/pending in the project's own terms
+     - done (reading)
+   * - E1
+     - A core row at 20 mV is below what +-12 mV needs
+     - core bench in signoff/csa_core.toml: the amplifier path as in the trim, offset
+       (OUT - VREF)/6, row core_trim_span at 20.7 mV
+     - met: CORE_SPAN (tt, extracted core)
+   * - E2
+     - Strap resistance in the trim array is never extracted
+     - layout/csa_core.tcl prints each segment's strap resistance from its geometry
+       and the kit's sheet resistance (metal1 0.135, metal2 0.103 Ohm/sq)
+     - met: 0.076 Ohm per strap (limit 0.2); switch leads 0.24-1.21 Ohm counted in Ron
+       (`make layout` output)
+   * - E3
+     - The fixed degeneration was one 700 um bar that cannot be interleaved
+     - ten units of 244 Ohm per side (rsil 2u x 68.8u), interleaved A/B with dummies;
+       span and step simulated again before drawing
+     - met: before drawing (trim bench, tt, nominal sample, schematic) LSB 0.837 mV,
+       span -13.39/+12.55 mV; drawn: STEPS over 30 samples
+   * - E4
+     - No single cmim Cf balances the pair's gate capacitance at ss and ff
+     - lower R (5 kOhm), Cf 0.29 pF chosen at ss_hot and ff_hot together in one run
+     - met: settle SETTLE_SSHOT at ss_hot and SETTLE_FFHOT at ff_hot with one Cf
+   * - E5
+     - The engine chooses the fuse path from its clocked state
+     - fuse path and comparator clock from the TRIM_EN pin; power-up and abort bench
+       from random flop states
+     - open: the engine change and its bench are not built yet (signoff/pending)

@@ -196,17 +196,17 @@ T {wire: ckb to tail
 and resets} 2155 605 0 0 0.2 0.2 {}
 N 2300 0 5440 0 {}
 C {devices/lab_wire.sym} 2360 0 0 0 {name=l18 sig_type=std_logic lab=avdd_sw}
-C {sg13g2_pr/rppd.sym} 2240 -40 0 0 {name=RSW w=2u l=7.6u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/rppd.sym} 2240 -40 0 0 {name=RSW w=2u l=1.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 N 2240 -70 2240 -100 {}
 C {devices/lab_pin.sym} 2240 -100 3 0 {name=l70 sig_type=std_logic lab=AVDD}
 N 2240 -10 2240 0 {}
 N 2240 0 2260 0 {}
 N 2260 0 2300 0 {}
-T {switching supply: 1 kOhm and 2.4 pF (2.4 ns)
+T {switching supply: 250 Ohm and 5 pF (1.3 ns)
 keep the latch's and CK buffer's current
 spikes off AVDD, which kicked VREF through
 the preamp (kick_top 0.27 mV at ff_cold)} 2100 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2260 300 0 0 {name=CSW model=cap_cmim w=40u l=40u m=1 spiceprefix=X text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 2260 300 0 0 {name=CSW model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X text_size_5=0}
 N 2260 0 2260 270 {}
 N 2260 330 2260 760 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 80 0 0 {name=MLT w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -43,19 +43,22 @@ presents the word to fuse.
 | block | file | what it is |
 |---|---|---|
 | bias_dist | design/xschem/bias_dist.sch | NMOS diode on IBIAS, 1:1 into the PMOS diode PB |
-| csa_core | design/xschem/csa_core.sch | PMOS pair 300u/1u, NMOS mirror 300u/1u with rsil degeneration, binary rsil trim segments with hv NMOS shorting switches (Ron = 0.24 of each segment) at the VSS end of each leg |
-| stage2 | design/xschem/stage2.sch | NMOS common source, PMOS load from PB, Cc 1.49 pF cmim with Rz 1.18 kOhm rppd |
-| gain_net | design/xschem/gain_net.sch | 12 identical 10 kOhm rppd units (R : 5R), Cf 0.18 pF across each 5R |
-| cmp_strongarm | design/xschem/cmp_strongarm.sch | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer |
+| csa_core | design/xschem/csa_core.sch, trim_leg.sch; layout/csa_core.tcl | PMOS pair 300u/1u, NMOS mirror 300u/1u with rsil degeneration (ten 244 Ohm units a side), binary rsil trim segments with hv NMOS shorting switches (Ron = 0.24 of each segment) at the VSS end of each leg; drawn in Magic, common-centroid (doc/csa_core_layout.png) |
+| stage2 | design/xschem/stage2.sch | NMOS common source at 800 uA, PMOS load from PB, Cc 0.94 pF cmim with Rz 1.6 kOhm rppd |
+| gain_net | design/xschem/gain_net.sch | 12 identical 5 kOhm rppd units (R : 5R), Cf 0.29 pF across each 5R |
+| cmp_strongarm | design/xschem/cmp_strongarm.sch | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer; the switching parts on a supply filtered by 1 kOhm and 2.4 pF |
 | ls_up, ls_dn | design/xschem/ls_up.sch, ls_dn.sch | level shifters VDDL to AVDD (code bits, CK) and back (decision) |
 | csa_amp, csa_analog | design/spice/*.spice | hand-written levels above: the op-amp, and every analog block joined |
 | trim_engine | rtl/trim_engine.sv, rtl/trim_engine_cosim.sv | the SAR, and its d_cosim wrapper (one input vector, one output vector) |
 | trim_engine_x | design/spice/trim_engine_x.spice | the engine in an ngspice run: bridges, d_cosim, kit standard-cell buffers on VDDL |
 
-The schematics are written by design/xschem/gen/*.py (each says so); the reasons for
-the sizes stand beside the devices. MOS junction areas and perimeters come from the
-kit's own formula: the kit symbols leave as/ad/ps/pd at 0, and the kit's sg13_hv
-subcircuits then compute them from w and ng.
+The leaves are drawn xschem schematics, the reasons for the sizes beside the
+devices (doc/csa_core_schematic.png); the one regular array, the trim leg under each
+mirror device, is typed out by design/xschem/trim_leg.tcl (the files say so). `make`
+flattens each leaf's netlist to one subcircuit (scripts/flatten.tcl), as signoff reads
+a cell. MOS junction areas and perimeters come from the kit's own formula: the kit
+symbols leave as/ad/ps/pd at 0, and the kit's sg13_hv subcircuits then compute them
+from w and ng; the drawn core's come from its extraction.
 
 ## Results
 
@@ -105,25 +108,29 @@ not a sign-off.
 - Tests: `make check` (tcltest files, then `signoff run` whole on every configuration
   in signoff/; prints signoff/pending and ends with `N passed, N failed`). CI runs
   `.ci/run`, which installs what it uses, runs `make` and then `make check`.
+- Outside CI: `make crossings` (the crossing corners, doc/crossings.md) and
+  `make plots` (the pictures of the core in doc/).
 
 ## Tools it needs
 
 - **signoff**, the project's sign-off (`signoff help`). Only **SIGNOFF PASS** is
   signed off; SIGNOFF OPEN means that everything that fails stands in
   signoff/pending, which is not a sign-off.
-- ngspice 45 (with XSPICE d_cosim and the kit's OSDI models), xschem, Verilator
-  (d_cosim library through ngspice's vlnggen), Icarus Verilog, Yosys, Tcl with
-  tcltest, GNU make; the kit ihp-sg13g2 under $PDK_ROOT.
+- ngspice 45 (with XSPICE d_cosim and the kit's OSDI models), xschem, Magic, Netgen,
+  KLayout, Verilator (d_cosim library through ngspice's vlnggen), Icarus Verilog,
+  Yosys, Tcl with tcltest, GNU make, patch; the kit ihp-sg13g2 under $PDK_ROOT.
 
 ## Layout of the repository
 
 ```
-design/xschem/   leaf cells (.sch, .sym) and their generators (gen/)
+design/xschem/   leaf cells (.sch, .sym); trim_leg.tcl types out the trim leg
 design/spice/    levels above: csa_amp, csa_analog, trim_engine_x
+layout/          csa_core.tcl (the drawn core, Magic), rules.tcl + rules.drc (two kit rules), plot.rb
 rtl/             trim_engine.sv, trim_engine_cosim.sv
 benches/         one ngspice deck per figure group; trim.tcl (the trim bench's command)
-scripts/         rampfit.tcl (the ramp's best-fit delay and error), check.tcl (make check)
-tests/           rampfit.test (tcltest), cases/ (ramps written by cases/make_ramps.tcl)
-signoff/         erdel_sense.limits.toml (locked copy), erdel_sense.toml, pending
-docs/            review.md (design-review table), failures.md (design failures)
+scripts/         rampfit.tcl, flatten.tcl, crossings.tcl, check.tcl (make check)
+tests/           *.test (tcltest), cases/ (own inputs), faults/ (planted faults)
+signoff/         *.limits.toml (locked copies), erdel_sense.toml, csa_core.toml, pending
+crossings/       crossings.toml: corners outside the locked set, for make crossings
+doc/             design_review.rst, failures.md, crossings.md (generated), core pictures
 ```

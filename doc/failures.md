@@ -2,7 +2,7 @@
 
 Each failure met while building the design, its cause and its fix. Items 1-20 are
 from the first circuit, on the schematic (xschem netlists, estimated wire loads) at
-the corner named; items 21-29 from the drawn schematics, the damping of the step and
+the corner named; items 21-30 from the drawn schematics, the damping of the step and
 the drawn core, each naming its run and netlist. Items 1-10 and 17-20 were met in the block designers'
 own decks while the cells were designed (those decks are not kept in the
 repository); items 11-16 in the project's benches (benches/): items 11-14 in
@@ -161,7 +161,17 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     edge bounce AVDD (1 Ohm in the bench), the comparator's large preamp pair couples
     that to its INN, and INN is VREF behind only 50 Ohm. With the bench's AVDD made
     stiff the same run read 0.048 mV. Fixed in cmp_strongarm: the CK buffer, the
-    latch, the SR latch and the output buffers run from avdd_sw, fed through 1 kOhm
-    rppd and held by 2.4 pF cmim (2.4 ns); the preamp stays on AVDD. ff_cold 0.119 mV
-    (top bench, extracted core).
+    latch, the SR latch and the output buffers run from avdd_sw, fed through 250 Ohm
+    rppd and held by 5 pF cmim (1.3 ns); the preamp stays on AVDD. ff_cold 0.122 mV
+    (top bench, extracted core). A first cut with 1 kOhm and 2.4 pF met the row too
+    (0.119 mV) but see item 30.
+30. **No operating point with the comparator latched at a crossing corner (loop bench,
+    ff devices, wcs passives, -40 C, 3.6 V; `make crossings`).** With CK high the
+    StrongARM and the SR latch are bistable, and behind 1 kOhm their switching supply
+    made gmin and source stepping fail; ngspice's transient operating point then
+    failed too, and the run gave no phase margin. A .nodeset of the latch states
+    cured one code and not another. Fixed: the switching supply's resistor down to
+    250 Ohm with 5 pF (the same kick, 0.09 mV against 0.19 mV in a design deck at
+    ff_cold); every operating point of codes 0, 16 and 31 then converges directly,
+    and the loop bench reads 82.8 deg there.
 
