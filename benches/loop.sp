@@ -27,6 +27,11 @@ Ii 0 oa 0 AC 0
 .include $ROOT/benches/code_pins.spice
 Vgen gen 0 0.05
 .options method=gear reltol=1e-4
+* 1 TOhm from every node to ground (1 pA/V, far below the junctions' own leakage):
+* with CK high the comparator's latches are bistable behind the switching supply's
+* 250 Ohm, and without it the operating point failed at ff_cold and at ff, wcs,
+* -40 C (doc/failures.md item 30); OUT moves by 0.1 uV
+.options rshunt=1e12
 .control
 set num_threads=1
 set n = 0

@@ -10,7 +10,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set out [expr {$argc ? [lindex $argv 0] : "doc/crossings.md"}]
 set config crossings/crossings.toml
-set corners {ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_wcs_cold sf_cold fs_hot}
+set corners {ss_bcs_hot ss_bcs_cold ff_wcs_hot sf_cold fs_hot}
 # block -> its shortest benches
 set benches {
     gain   "amplifier (csa_core, stage2, gain_net, bias_dist): DC gain, pair headroom"
@@ -67,9 +67,11 @@ puts $fh "its drawn layout, the other leaves as their **schematics** (signoff's 
 puts $fh "\"on the schematic\" while any cell is a schematic). Not part of CI."
 puts $fh ""
 puts $fh "Corners (crossings/crossings.toml): ss_bcs_hot and ss_bcs_cold (ss devices, bcs"
-puts $fh "resistors and capacitors, 3.0 V), ff_wcs_hot (ff, wcs, 3.0 V) and ff_wcs_cold (ff,"
-puts $fh "wcs, 3.6 V), sf_cold (slow NMOS, fast PMOS, 3.0 V, -40 C, VDDL 1.08 V) and fs_hot"
-puts $fh "(fast NMOS, slow PMOS, 3.0 V, 125 C); typical passives where none is named."
+puts $fh "resistors and capacitors, 3.0 V), ff_wcs_hot (ff, wcs, 3.0 V), sf_cold (slow NMOS,"
+puts $fh "fast PMOS, 3.0 V, -40 C, VDDL 1.08 V) and fs_hot (fast NMOS, slow PMOS, 3.0 V,"
+puts $fh "125 C); typical passives where none is named. The sixth crossing, ff_wcs_cold (ff,"
+puts $fh "wcs, 3.6 V, -40 C), failed the loop bench once (doc/failures.md item 30) and is"
+puts $fh "now a corner of signoff/erdel_sense.toml, judged in CI."
 puts $fh ""
 puts $fh "| bench | what it covers |"
 puts $fh "|---|---|"

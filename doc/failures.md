@@ -165,13 +165,16 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     rppd and held by 5 pF cmim (1.3 ns); the preamp stays on AVDD. ff_cold 0.122 mV
     (top bench, extracted core). A first cut with 1 kOhm and 2.4 pF met the row too
     (0.119 mV) but see item 30.
-30. **No operating point with the comparator latched at a crossing corner (loop bench,
-    ff devices, wcs passives, -40 C, 3.6 V; `make crossings`).** With CK high the
-    StrongARM and the SR latch are bistable, and behind 1 kOhm their switching supply
-    made gmin and source stepping fail; ngspice's transient operating point then
-    failed too, and the run gave no phase margin. A .nodeset of the latch states
-    cured one code and not another. Fixed: the switching supply's resistor down to
-    250 Ohm with 5 pF (the same kick, 0.09 mV against 0.19 mV in a design deck at
-    ff_cold); every operating point of codes 0, 16 and 31 then converges directly,
-    and the loop bench reads 82.8 deg there.
-
+30. **No operating point with the comparator latched (loop bench: at ff devices, wcs
+    passives, -40 C, 3.6 V in `make crossings`, then at ff_cold in the CI run of
+    commit 3ad0e70).** With CK high the StrongARM and the SR latch are bistable, and
+    behind the switching supply's resistor (item 29) gmin and source stepping failed
+    and ngspice's transient operating point failed too: the run gave no phase margin.
+    Tried: the resistor down from 1 kOhm to 250 Ohm with 5 pF (the same kick, 0.09 mV
+    against 0.19 mV in a design deck at ff_cold; cured the crossing corner, not
+    ff_cold); .nodeset hints of the latch states, fixed and then per case (each cured
+    one corner and broke another). Fixed: `.options rshunt=1e12` in the loop bench,
+    1 pA/V from every node to ground, far below the junctions' own leakage (OUT moves
+    by 0.1 uV); every case converges at the six corners of the sign-off and the five
+    of `make crossings`. The crossing ff_wcs_cold is now a corner of
+    signoff/erdel_sense.toml.
