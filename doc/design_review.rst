@@ -8,8 +8,10 @@ otherwise, every figure in the state column comes from the CI run of record name
 the README (`.ci/run` on a clean clone, which runs `signoff run` whole on
 signoff/erdel_sense.toml and signoff/csa_core.toml), with csa_core **extracted** from
 its drawn layout and the other leaves as their **schematics** (xschem netlists with
-estimated wire loads), at the five corners tt, ss_hot, ss_cold, ff_cold, ff_hot;
-mismatch rows over 30 fixed seeds at tt.
+estimated wire loads), at the six corners of signoff/erdel_sense.toml (tt, ss_hot,
+ss_cold, ff_cold, ff_hot, and the crossing ff_wcs_cold); mismatch rows over 30 fixed
+seeds at tt. Figures that come from bench output rather than a row (overshoot,
+crossover) are from the same run's logs.
 
 .. list-table::
    :header-rows: 1
@@ -26,34 +28,34 @@ mismatch rows over 30 fixed seeds at tt.
        ahead of the StrongARM latch, and runs its switching parts from a filtered
        supply (avdd_sw); the trim and top benches print kick_mv (change of OUT - VREF
        during the decision of bit 0); rows kick_top, kick_trim
-     - met: kick_top KICK_TOP; kick_trim KICK_TRIM; limit 0.25 mV. Once missed on the
+     - met: kick_top 0.122 mV worst (ff_cold); kick_trim 0.082 mV worst over 30 samples; limit 0.25 mV. Once missed on the
        extracted core (0.271 mV at ff_cold, AVDD bounce; doc/failures.md item 29)
    * - R2
      - Phase margin does not close at ff_cold with the plan's minima
      - loop bench: Tian double injection broken at OUT, worst of codes 0/16/31 with
        the comparator in reset and latched, every corner; Rz above (1 + C_L/Cc)/gm2;
        Cf across each 5R
-     - met: phase_margin PM_WORST worst; limit 55 deg
+     - met: phase_margin 71.0 deg (ff_hot) worst; limit 55 deg
    * - R3
      - Offsets must be referred to the sense input, and the LSB set there (0.8 mV = 4.0
        mV at OUT = 0.667 mV at the op-amp inputs)
      - trim bench prints trim_lsb_mv, trim_span_lo_mv, trim_span_hi_mv beside
        offset_27_mv, all at the sense input; core bench prints the span at the op-amp
        inputs
-     - met: span TRIM_SPAN over 30 samples (27 C); core_trim_span CORE_SPAN (tt,
+     - met: span -13.19 / +12.35 mV or beyond over 30 samples (27 C); core_trim_span 21.6 mV (tt,
        extracted core) against 20.7 mV
    * - R4
      - Hot drift budget must carry the 27 C residual: (1 + a) r + a V0
      - trim bench: offset_hot_mv and offset_cold_mv over 30 samples with the code
        trimmed at 27 C (same draws); pair and mirror 300 um2; trim_drift_hot and
        trim_drift_cold print a
-     - met: OFF_HOT at 125 C, OFF_COLD at -40 C worst over 30 samples; held-out seeds
+     - met: 0.818 mV at 125 C, 0.479 mV at -40 C worst over 30 samples; held-out seeds
        not run
    * - R5
      - Headroom at the wrong end: I_D R_deg grows 43% from ss_cold to ss_hot
      - gain bench prints pair_vsd_margin_mv (V_SD of each pair device minus the vdss of
        a replica biased as that device, at 0 V input) at every corner
-     - met: pair_headroom HEADROOM worst (ss_hot)
+     - met: pair_headroom 327 mV worst (ss_hot)
    * - R6
      - Trim switches sized to 2% of a segment would put a code-dependent pole at
        crossover
@@ -77,14 +79,14 @@ mismatch rows over 30 fixed seeds at tt.
      - Settling and gain must be measured on the extracted core, not the schematic
      - csa_core's [[cell]] in signoff/erdel_sense.toml has its layout: every bench
        simulates the extracted core inside the whole amplifier at every corner
-     - met: settle_1pct SETTLE_WORST worst, gain GAIN_RANGE, on the extracted core
+     - met: settle_1pct 71.5 ns (ss_hot) worst, gain 4.987-4.989 V/V, on the extracted core
    * - S2
      - No bench measured the trim span and step, so a short array passed every offset
        row
      - trim bench sweeps all 32 codes at 27, -40 and 125 C on each sample, prints no
        trimmed offset unless the 27 C ends reach -12/+12 mV and every step is 0.8 +-
        0.2 mV; rows trim_span_low/high, trim_step_low/high
-     - met: STEPS over 30 samples
+     - met: steps 0.783-0.865 mV over 30 samples
    * - S3
      - The hot budget dropped the trim noise, which the fused code keeps
      - the .noise estimate of the decision noise is added to all three trimmed
@@ -96,13 +98,13 @@ mismatch rows over 30 fixed seeds at tt.
      - fifth corner ff_hot in the lock; settle bench prints overshoot_pct; the step
        damped (gain network 5 kOhm, Cf 0.29 pF, stage 2 800 uA, Cc 0.94 pF, Rz 1.6
        kOhm; doc/failures.md item 21)
-     - met: settle_1pct_80ns at every corner, SETTLE_WORST worst; overshoot OS_WORST
+     - met: settle_1pct_80ns at every corner, 71.5 ns (ss_hot) worst; overshoot 0.79% (ff_hot)
        worst (settle bench at five corners)
    * - D2
      - Thin margins before extraction: fit delay 27.0 ns, phase margin 64.9 deg
      - top and loop benches on the extracted core at five corners
-     - met: ramp_fit_delay FIT_WORST worst (limit 30, aim 25); phase_margin PM_WORST
-       worst (aim 60); lowest crossover UGF_LOW
+     - met: ramp_fit_delay 19.7 ns (ff_wcs_cold; ss_hot 18.1) worst (limit 30, aim 25); phase_margin 71.0 deg (ff_hot)
+       worst (aim 60); lowest crossover 13.2 MHz (ss_hot)
    * - D3
      - Leaf schematics were rows of devices with a label on every pin, written by a
        Python generator
@@ -132,7 +134,7 @@ mismatch rows over 30 fixed seeds at tt.
      - A core row at 20 mV is below what +-12 mV needs
      - core bench in signoff/csa_core.toml: the amplifier path as in the trim, offset
        (OUT - VREF)/6, row core_trim_span at 20.7 mV
-     - met: CORE_SPAN (tt, extracted core)
+     - met: 21.6 mV (tt, extracted core)
    * - E2
      - Strap resistance in the trim array is never extracted
      - layout/csa_core.tcl prints each segment's strap resistance from its geometry
@@ -144,11 +146,11 @@ mismatch rows over 30 fixed seeds at tt.
      - ten units of 244 Ohm per side (rsil 2u x 68.8u), interleaved A/B with dummies;
        span and step simulated again before drawing
      - met: before drawing (trim bench, tt, nominal sample, schematic) LSB 0.837 mV,
-       span -13.39/+12.55 mV; drawn: STEPS over 30 samples
+       span -13.39/+12.55 mV; drawn: steps 0.783-0.865 mV over 30 samples
    * - E4
      - No single cmim Cf balances the pair's gate capacitance at ss and ff
      - lower R (5 kOhm), Cf 0.29 pF chosen at ss_hot and ff_hot together in one run
-     - met: settle SETTLE_SSHOT at ss_hot and SETTLE_FFHOT at ff_hot with one Cf
+     - met: settle 71.5 ns at ss_hot and 43.5 ns at ff_hot with one Cf
    * - E5
      - The engine chooses the fuse path from its clocked state
      - fuse path and comparator clock from the TRIM_EN pin; power-up and abort bench
