@@ -4,6 +4,10 @@
 #   make sim BENCH=top CORNER=tt   one bench at one corner, while designing
 #   make crossings        the crossing corners (doc/crossings.md), outside CI
 #   make plots            doc/csa_core_schematic.png and doc/csa_core_layout.png
+#   make curves records   the datasheet's curves and the model's records, from the
+#                         last `make check` (RUN=build/signoff/erdel_sense)
+#   make schematic        every row on the schematic of every leaf (datasheet table)
+#   make offset-split     the offset budget by contributor (doc/offset_budget.md)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -14,9 +18,10 @@ RTL := rtl/trim_engine.sv rtl/trim_engine_cosim.sv
 LAYOUT := build/layout/csa_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= top
+RUN ?= build/signoff/erdel_sense
 CORNER ?= tt
 
-.PHONY: all netlists cosim layout check sim crossings plots clean
+.PHONY: all netlists cosim layout check sim crossings plots curves records schematic offset-split clean
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -55,6 +60,20 @@ $(COSIM): $(RTL)
 	  ../../rtl/trim_engine_cosim.sv ../../rtl/trim_engine.sv
 	mv build/cosim/.so $@
 
+# random-start engines for the power-up bench (benches/pwrup.tcl): the same RTL under
+# tests/cases/trim_engine_cosim_rand.sv, which starts every flop from $random(SEED).
+# ngspice's Verilator shim does not pass d_cosim's sim_args on, so the seed is a build
+# parameter: one library a seed, each built in its own folder.
+PWRUP_SEEDS := 6 3 1
+COSIM_RAND := $(PWRUP_SEEDS:%=build/cosim_rand/trim_engine_cosim_rand%.so)
+cosim: $(COSIM_RAND)
+build/cosim_rand/trim_engine_cosim_rand%.so: $(RTL) tests/cases/trim_engine_cosim_rand.sv
+	@rm -rf build/cosim_rand/seed$* && mkdir -p build/cosim_rand/seed$*
+	cd build/cosim_rand/seed$* && ngspice vlnggen -- -j 2 -Wall -GSEED=$* \
+	  --top-module trim_engine_cosim_rand ../../../tests/cases/trim_engine_cosim_rand.sv \
+	  ../../../rtl/trim_engine_cosim.sv ../../../rtl/trim_engine.sv
+	mv build/cosim_rand/seed$*/.so $@
+
 check: all
 	tclsh scripts/check.tcl
 
@@ -73,6 +92,20 @@ plots: all
 	rsvg-convert -b white -z 1.2 build/csa_core_schematic.svg -o doc/csa_core_schematic.png
 	klayout -b -r layout/plot.rb -rd gds=$(LAYOUT) -rd out=build/csa_core_layout.png -rd width=1400
 	convert build/csa_core_layout.png -colors 64 doc/csa_core_layout.png
+
+# the datasheet's curves and the model's records, from a whole run's folder
+curves:
+	tclsh scripts/curves.tcl $(RUN) doc
+records:
+	tclsh scripts/records.tcl $(RUN) doc/model_records.md
+
+# the offset budget by contributor, from the mismatch set on the schematic
+offset-split: all
+	tclsh scripts/offset_split.tcl doc/offset_budget.md
+
+# the rows on the drawn schematics (csa_core's schematic instead of its extraction)
+schematic: all
+	signoff run crossings/schematic.toml --only spec
 
 clean:
 	rm -rf build

@@ -1,9 +1,5 @@
-* code_pins.spice: the trim engine's idle outputs, for the benches that do not trim.
-* With TRIM_EN low the engine drives C[4:0] = FUSE xor 10000 and holds CKL low
-* (comparator in reset). These VDDL-level sources through 1 kOhm (a logic gate's
-* output resistance) stand for those levels. The deck picks the code with
-* `alterparam code = N` and `reset`, and may hold the comparator latched with
-* `alterparam ckl_on = 1`. The top and trim benches use the engine itself.
+* the engine's idle outputs, code = FUSE xor 10000 and CKL low, through 1 kOhm;
+* pick with alterparam code = N (ckl_on = 1 holds the comparator latched) and reset
 .param code = 16
 .param ckl_on = 0
 Vc4 c4_src 0 {vddl*floor(code/16)}

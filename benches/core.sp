@@ -1,10 +1,6 @@
 erdel-sense core: trim span of the drawn csa_core (row core_trim_span, E1)
-* The amplifier path as in the trim: csa_core with stage2, bias_dist and gain_net
-* around it, the sense inputs shorted at 0 V through 50 Ohm (fixture), no
-* comparator or level shifters: T[4:0] and TB[4:0] are driven at AVDD levels
-* through 1 kOhm. Offset at the op-amp inputs = (OUT - VREF)/6 in mV, signed as in
-* the trim bench; trim_span_mv = offset(0) - offset(31), positive because a higher
-* code lowers OUT.
+* inputs shorted at 0 V, T/TB at AVDD levels through 1 kOhm, no comparator
+* offset at the op-amp inputs (OUT - VREF)/6; a higher code lowers OUT
 .include $ROOT/build/netlist/bias_dist.spice
 .include $ROOT/build/netlist/stage2.spice
 .include $ROOT/build/netlist/gain_net.spice

@@ -1,12 +1,6 @@
 erdel-sense gain: closed-loop DC gain and input-pair headroom (rows gain, R5)
-* DC: SNSP at 20 and 80 mV through 50 Ohm; gain_vv = (OUT80 - OUT20)/60 mV, taken
-* against the source (so the bench's own 50 Ohm counts). Code 16 (blank fuse).
-* pair_vsd_margin_mv: at 0 V input, V_SD of the input pair minus its saturation
-* voltage V_DSsat, the worse of the two devices (R5). The core is extracted, so its
-* devices cannot be probed by name: V_DSsat is the PSP model's vdss of a replica of
-* each pair device (same size), its terminals held at the voltages that device has
-* in the amplifier's operating point. The replicas are bench instruments, outside
-* the amplifier.
+* V_DSsat read from a replica of each pair device: the extracted core's
+* devices are renumbered and cannot be probed by name
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog

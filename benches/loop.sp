@@ -1,14 +1,5 @@
 erdel-sense loop: phase margin of the gain-of-5 loop (row phase_margin, R2, R6)
-* The loop is broken at OUT, between the op-amp's output and everything it drives
-* (the 5 pF load, the gain network's feedback 5R and the comparator), so this deck
-* joins the blocks as csa_analog does, with the probe in that one wire.
-* Tian's double injection: Vi in series (voltage run), Ii into the op-amp side
-* (current run), T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2)), V = v(oa), I = i(Vi).
-* pm_deg = 180 + phase(T) at |T| = 1, the worst of codes 0, 16, 31, each with the
-* comparator in reset (CKL low) and latched (CKL high). Also ugf_mhz (the lowest
-* loop crossover of the six cases), gbw_mhz (that crossover x noise gain 6), gm_db
-* (gain margin at -180 deg).
-* Inputs at 50 mV (DC), code and CKL from the engine's idle levels (code_pins).
+* loop broken at OUT; Tian: T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2))
 .include $ROOT/design/spice/csa_amp.spice
 xbias IBIAS PB AVDD 0 bias_dist
 xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
@@ -78,6 +69,9 @@ foreach case 0 16 31 100 116 131
   end
   echo "gm_db_case$case = $&gm"
 end
+* code 16, comparator in reset, for the datasheet (scripts/curves.tcl)
+setplot ac4
+wrdata loop16.txt tdb tph
 * worst over the six cases (plots ac2, ac4, ..., ac12 hold T): the lowest
 * margins and the lowest crossover
 let w = ac2.pm

@@ -1,12 +1,6 @@
 erdel-sense settle: 1% settling of OUT after a 20 -> 80 mV sense step (row settle_1pct)
-* SNSP steps 20 -> 80 mV (2 ns edge, through 50 Ohm) at t0 = 2 us, back to 20 mV
-* at t0 + 1 us. Final value: mean of OUT over t0 + 0.9..1.0 us. settle_ns is the
-* last exit from final +-3.0 mV (1% of the 300 mV step at OUT) minus t0, the worst
-* of codes 0, 16 and 31 (R6). settle_fall_ns is the same for 80 -> 20 mV (no row).
-* overshoot_pct: the rise's peak above its final value, in % of the 300 mV step,
-* the worst of the three codes.
-* The upper band is crossed only on overshoot, the lower only on undershoot of
-* the fall: those measures may fail (may_fail) and then count as no exit.
+* the upper band is crossed only on overshoot, the lower only on undershoot:
+* those measures may fail (may_fail) and count as no exit
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
@@ -42,6 +36,9 @@ foreach code 0 16 31
   echo "settle_fall_ns_code$code = $&s_f"
   echo "overshoot_pct_code$code = $&os_r"
 end
+* code 16's rise for the datasheet (scripts/curves.tcl)
+setplot tran2
+wrdata step16.txt v(out)
 * worst of the three codes
 let m = (tran1.s_r + tran2.s_r + abs(tran1.s_r - tran2.s_r))/2
 let w = (m + tran3.s_r + abs(m - tran3.s_r))/2

@@ -1,7 +1,4 @@
 erdel-sense slew: output slew rate, 0 -> 200 mV sense step (stretch row slew)
-* SNSP steps 0 -> 200 mV (2 ns edges, through 50 Ohm) at 2 us and back at 3 us:
-* OUT 0.4 -> 1.4 V. slew_vus = 0.6 V over the 20-80% time (0.6 V to 1.2 V), the
-* slower of rise and fall. Code 16.
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog

@@ -1,8 +1,5 @@
 erdel-sense supply: analog supply current with the trim idle (row supply_current)
-* Transient (a failed operating point would silently start latches undefined):
-* inputs at 50 mV, code 16, comparator in reset (CKL low), as in use.
-* iavdd_ma = mean current out of the AVDD source over 5..6 us. The IBIAS reference
-* comes from its own bench supply and is not counted.
+* a transient: a failed operating point would start the latches undefined
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog

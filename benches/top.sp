@@ -1,13 +1,4 @@
 erdel-sense top: the whole circuit, trimmed, then reproducing the 1 MHz sense ramp
-* Every analog block as transistors (csa_analog) and the trim engine acting
-* through d_cosim (trim_engine_x). The tester shorts the inputs (SNSP at 0 V through
-* 50 Ohm, SNSN through 1 Ohm), runs the search at this corner and fuses the word
-* (trim_sequence.spice); then three periods of the ramp: a 0 -> 20 mV step at
-* 7, 8 and 9 us (2 ns edges), a ramp to 80 mV over 400 ns, back to 0.
-* Figures: trim_done (DONE high before TRIM_EN falls, and the fused code applied),
-* kick_mv (largest change of OUT - VREF while the comparator decides bit 0, at OUT),
-* the CK level shifter's and the comparator latch's delays at that decision (R7),
-* and from the post script (scripts/rampfit.tcl, on ramp.txt): ramp_err_pct, fit_delay_ns.
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 .include $ROOT/design/spice/trim_engine_x.spice

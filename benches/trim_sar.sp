@@ -1,12 +1,5 @@
 erdel-sense trim, search: the production trim at 27 C on one mismatch sample
-* Run by benches/trim.tcl (the trim bench's command), which puts the sign-off
-* header (corner, seed) and the cells in front. Inputs shorted at 0 V (SNSP
-* through 50 Ohm, SNSN through 1 Ohm); the engine searches through d_cosim and the
-* tester fuses the word (trim_sequence.spice).
-* Prints: off_untrim_mv (code 16, before the search), off_trim_mv (fused code,
-* after TRIM_EN fell), code_applied, trim_done, kick_mv (largest change of OUT - VREF
-* while the comparator decides bit 0, at OUT); offsets at the sense
-* input, (OUT - 0.4 V)/5, signed.
+* run by benches/trim.tcl, which puts the header (corner, seed) and the cells first
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 .include $ROOT/design/spice/trim_engine_x.spice

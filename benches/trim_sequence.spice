@@ -1,14 +1,6 @@
-* trim_sequence.spice: the production trim as a tester runs it, shared by the top
-* and trim benches. Included after csa_analog and fixture.spice; the deck drives
-* SNSP (node gen) itself.
-*   0      RST_N low, TRIM_EN low, fuse word 00000 (code 16)
-*   0.5 us RST_N rises (through 50 Ohm, 2 ns edge)
-*   1.5 us TRIM_EN rises: the engine searches on TCLK, 10 MHz (50 Ohm, 2 ns edges)
-*   DONE   50 ns after DONE rises the tester strobes WORD and fuses it (its latch
-*          drives FUSE[4:0] at VDDL levels through 1 kOhm); WORD and DONE change on
-*          the same clock edge, so a strobe on DONE's edge itself would race
-*   6.0 us TRIM_EN falls: the engine applies FUSE xor 10000, the code just found
-* The tester's latch and the bridges to it are bench instruments, not the IP.
+* the production trim as a tester runs it (doc/trim_procedure.md); the tester's
+* latch and its bridges are bench instruments, not the IP
+* WORD and DONE change on one edge: WORD is strobed 50 ns after DONE rises
 xeng TCLK RST_N TRIM_EN F4 F3 F2 F1 F0 DEC C4 C3 C2 C1 C0 CKL W4 W3 W2 W1 W0 DONE VDDL 0 trim_engine_x
 Vtclk tclk_src 0 PULSE(0 {vddl} 25n 2n 2n 48n 100n)
 Rtclk tclk_src TCLK 50

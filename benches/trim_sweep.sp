@@ -1,13 +1,6 @@
 erdel-sense trim, transfer: offset at every code, one temperature, one sample
-* Run by benches/trim.tcl at 27, -40 and 125 C with the same sign-off header
-* (same seed, same mismatch draws). Inputs shorted at 0 V as in the search; the
-* code pins held at the engine's idle levels (code_pins.spice) and stepped over
-* all 32 codes, one operating point each. Prints off_code<c> = (OUT - 0.4)/5 in mV
-* at the sense input. Also the decision noise at code 16, an estimate from .noise
-* (ngspice has no periodic noise analysis): the rms noise at the comparator
-* preamp's differential output, 10 kHz to 1 GHz, over the gain to it from the
-* sense input (the generator), noise_mv; trim.tcl uses the 27 C figure. The
-* latch's own noise is not in it.
+* run by benches/trim.tcl at 27, -40 and 125 C with one header (same draws)
+* noise_mv: an estimate from .noise (ngspice has no periodic noise analysis)
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog

@@ -1,29 +1,11 @@
-// trim_engine: offset trim sequencer of erdel-sense (VDDL domain).
-//
-// Idle (TRIM_EN low): the applied code follows the fuse word, code = fuse ^ 10000,
-// so a blank part (fuse 00000) sits at mid-scale, code 16. This path needs no clock.
-//
-// Search (TRIM_EN high, after a two-stage synchroniser): a sign-only binary search
-// from bit 4 down to bit 0. For each bit:
-//   edge S            set the bit (kept upper bits, trial bit 1, lower bits 0)
-//   edges S+1..S+WAIT OUT settles; ck rises at edge S+WAIT
-//   edge S+WAIT+1     ck falls; the comparator resets, its SR latch holds dec
-//   edge S+WAIT+2     dec sampled: the bit is kept if dec = 1 (OUT still above the
-//                     threshold, and a higher code lowers OUT); the next bit is set
-// One bit takes WAIT+2 cycles; with WAIT = 4 the search ends 33 TCLK edges after
-// TRIM_EN rises. Then done = 1, word = code ^ 10000 (the word to fuse), and the code
-// stays applied while TRIM_EN stays high. TRIM_EN low returns to idle (also mid-search).
-// word holds its value (00000 after reset) until the next search ends.
-//
-// TCLK must run while TRIM_EN changes. dec is sampled WAIT+2 cycles after the code
-// change and one cycle after ck falls, so it is stable at the sampling edge.
+// trim_engine: offset trim sequencer of erdel-sense (VDDL domain)
 
 module trim_engine #(
     parameter int WAIT = 4  // settling cycles between a code change and ck, >= 1
 ) (
     input  logic       tclk,
-    input  logic       rst_n,    // asynchronous, active low
-    input  logic       trim_en,  // asynchronous to tclk; synchronised here
+    input  logic       rst_n,    // asynchronous, active low; held low while VDDL rises
+    input  logic       trim_en,  // asynchronous to tclk; low clears the search at once
     input  logic [4:0] fuse,     // fuse word, static
     input  logic       dec,      // comparator decision: 1 = OUT above threshold
     output logic [4:0] code,     // applied trim code
@@ -32,7 +14,7 @@ module trim_engine #(
     output logic       done
 );
 
-  localparam int CW = $clog2(WAIT + 2);   // phase counter width, counts 0..WAIT+1
+  localparam int CW = $clog2(WAIT + 2);   // phase counts 0..WAIT+1
   localparam logic [CW-1:0] PH_CK  = CW'(WAIT);
   localparam logic [CW-1:0] PH_DEC = CW'(WAIT + 1);
 
@@ -43,27 +25,30 @@ module trim_engine #(
   } state_t;
 
   state_t          state;
-  logic [1:0]      en_sync;  // TRIM_EN synchroniser
+  logic [1:0]      en_sync;  // release synchroniser of trim_en
   logic [4:0]      sar;      // code under search, and the result
   logic [4:0]      trial;    // one-hot: the bit being decided
   logic [CW-1:0]   phase;
+  logic            ck_q;
   logic            en;
+  logic            srch_rst_n;
 
+  // the search state clears while either pin is low, with no clock (E5)
+  assign srch_rst_n = rst_n & trim_en;
   assign en = en_sync[1];
 
-  always_ff @(posedge tclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge tclk or negedge srch_rst_n) begin
+    if (!srch_rst_n) begin
       en_sync <= 2'b00;
       state   <= IDLE;
       sar     <= 5'b00000;
       trial   <= 5'b00000;
       phase   <= '0;
-      ck      <= 1'b0;
-      word    <= 5'b00000;
+      ck_q    <= 1'b0;
       done    <= 1'b0;
     end else begin
-      en_sync <= {en_sync[0], trim_en};
-      ck      <= 1'b0;
+      en_sync <= {en_sync[0], 1'b1};
+      ck_q    <= 1'b0;
       if (!en) begin
         state <= IDLE;
         sar   <= 5'b00000;
@@ -72,35 +57,43 @@ module trim_engine #(
         done  <= 1'b0;
       end else begin
         unique case (state)
-          IDLE: begin                       // start: trial code 10000
+          IDLE: begin                       // first trial: 10000
             state <= SEARCH;
             sar   <= 5'b10000;
             trial <= 5'b10000;
             phase <= '0;
           end
           SEARCH: begin
-            if (phase == PH_DEC) begin      // decide this bit, set the next one
+            if (phase == PH_DEC) begin      // decide this bit, try the next
               sar   <= (sar & ~trial) | (dec ? trial : 5'b00000) | (trial >> 1);
               trial <= trial >> 1;
               phase <= '0;
               if (trial[0]) begin
                 state <= HOLD;
                 done  <= 1'b1;
-                word  <= {sar[4:1], dec} ^ 5'b10000;
               end
             end else begin
               phase <= phase + CW'(1);
-              ck    <= (phase + CW'(1) == PH_CK);
+              ck_q  <= (phase + CW'(1) == PH_CK);
             end
           end
-          HOLD: ;                           // result applied until TRIM_EN falls
+          HOLD: ;
           default: state <= IDLE;
         endcase
       end
     end
   end
 
-  // Idle: the fuse word, straight (no clock needed). Search and hold: the register.
-  assign code = (state == IDLE) ? (fuse ^ 5'b10000) : sar;
+  // word to fuse: kept through trim_en low, cleared by rst_n only
+  always_ff @(posedge tclk or negedge rst_n) begin
+    if (!rst_n)
+      word <= 5'b00000;
+    else if (en && state == SEARCH && phase == PH_DEC && trial[0])
+      word <= {sar[4:1], dec} ^ 5'b10000;
+  end
+
+  // code and comparator clock follow the trim_en pin itself
+  assign code = (trim_en && state != IDLE) ? sar : (fuse ^ 5'b10000);
+  assign ck   = ck_q & trim_en;
 
 endmodule

@@ -13,14 +13,20 @@ test rules_core-1.0 {layout/rules.tcl reads the built core and prints every figu
     llength [dict keys $figs]
 } -result 12
 
-foreach {fig op limit} {
-    lu_b_max_um        <= 20
-    m1_wide_space_um   >= 0.22
-    m1_wide10_space_um >= 0.6
-    mx_wide_space_um   >= 0.24
-    mx_wide10_space_um >= 0.6
-    tm2_wide_space_um  >= 5
-} {
+# the limits as signoff/csa_core.toml's rows hold them (figure rules.NAME)
+set fh [open [file join $root signoff csa_core.toml]]; set toml [read $fh]; close $fh
+set rows {}
+foreach blk [lrange [regexp -all -inline -indices {\[\[spec\]\]} $toml] 0 end] {
+    set rest [string range $toml [lindex $blk 1] end]
+    if {[regexp {^\]?\s*\n(?:[^\[]*?)figure = "rules\.(\w+)"\s*\n(min|max) = ([0-9.]+)} $rest - fig bound limit]} {
+        lappend rows $fig [expr {$bound eq "max" ? "<=" : ">="}] $limit
+    }
+}
+test rules_core-2.0 {signoff/csa_core.toml holds six rule rows} -body {
+    expr {[llength $rows] / 3}
+} -result 6
+
+foreach {fig op limit} $rows {
     test rules_core-$fig "$fig $op $limit" -body {
         set v [dict get $figs $fig]
         puts "  $fig = $v"

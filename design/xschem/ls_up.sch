@@ -63,6 +63,18 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 700 360 0 0 {name=MN2 w=6u l=0.45u ng=1 m=1 model
 N 720 360 720 390 {}
 N 720 390 720 440 {}
 T {same as MN1} 740 398 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 360 0 1 {name=MK1 w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 330 3 0 {name=l5 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 540 360 2 0 {name=l6 sig_type=std_logic lab=y}
+N 500 360 500 390 {}
+N 500 390 500 440 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 360 0 0 {name=MK2 w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 640 330 3 0 {name=l7 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 600 360 0 0 {name=l8 sig_type=std_logic lab=x}
+N 640 360 640 390 {}
+N 640 390 640 440 {}
+T {weak NMOS keepers: a full latch
+with VDDL absent (no crowbar)} 470 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 270 0 1 {name=CWX model=cparasitic C=2f spiceprefix=X}
 N 840 210 840 240 {}
 N 840 300 840 440 {}

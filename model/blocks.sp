@@ -1,0 +1,96 @@
+erdel-sense model blocks: the real-number model's parameters at one corner
+.include $ROOT/design/spice/csa_amp.spice
+* amplifier, loop broken at OUT (probe Vi, Ii as in benches/loop.sp)
+xbias IBIAS PB AVDD 0 bias_dist
+xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
+xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 csa_amp
+xls4  C4 T4 TB4 VDDL AVDD 0 ls_up
+xls3  C3 T3 TB3 VDDL AVDD 0 ls_up
+xls2  C2 T2 TB2 VDDL AVDD 0 ls_up
+xls1  C1 T1 TB1 VDDL AVDD 0 ls_up
+xls0  C0 T0 TB0 VDDL AVDD 0 ls_up
+xlsck CKL CK CKB VDDL AVDD 0 ls_up
+xcmp  OUT VREF CK DP DN PB AVDD 0 cmp_strongarm
+xlsd  DP DN DEC VDDL 0 ls_dn
+Vi oa OUT 0 AC 1
+Ii 0 oa 0 AC 0
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code_pins.spice
+* 50 mV for the operating point; 50 -> 250 mV and back for the slew
+Vgen gen 0 PWL(0 0.05 1u 0.05 1.002u 0.25 2u 0.25 2.002u 0.05)
+* feedback network alone: AN held at 0 V, OUT driven
+xnetf 0 0 0 outf apf anf 0 gain_net
+Vanf anf 0 0
+Voutf outf 0 0 AC 1
+.options method=gear reltol=1e-4
+.options rshunt=1e12
+.control
+set num_threads=1
+* gain and output swing: DC transfer
+dc vgen -0.1 0.6 0.005
+meas dc o20 find v(out) at=0.02
+meas dc o80 find v(out) at=0.08
+let g = (o80 - o20)/0.06
+meas dc vol min v(out)
+meas dc voh max v(out)
+echo "gain_vv = $&g"
+echo "vol_v = $&vol"
+echo "voh_v = $&voh"
+* feedback network: I(AN)/V(OUT) = 1/5R + s Cf, corner at 45 deg
+alter vi ac = 0
+alter ii ac = 0
+ac dec 40 100k 10g
+let y = i(vanf)
+let yph = 180/pi*cph(y)
+let ff = -1
+meas ac ff when yph=45 rise=1
+let tauf = 1e9/(2*pi*ff)
+let rfb = 1/real(y[0])
+echo "tau_f_ns = $&tauf"
+echo "r_fb_ohm = $&rfb"
+* loop gain T at codes 0, 16, 31, comparator in reset (Tian, as in benches/loop.sp):
+* crossover fc, phase margin, and ft = |T| f at 1 MHz (the integrator's constant)
+set n = 1
+foreach code 0 16 31
+  alterparam code = $code
+  reset
+  alter voutf ac = 0
+  alter vi ac = 1
+  alter ii ac = 0
+  ac dec 40 10k 2g
+  let v1r = v(oa)
+  let i1r = i(vi)
+  let nn = $n + 1
+  set n = "$&nn"
+  alter vi ac = 0
+  alter ii ac = 1
+  ac dec 40 10k 2g
+  let t = -1/(1 - 1/(2*({ac$n}.i1r*v(oa) - {ac$n}.v1r*i(vi)) + {ac$n}.v1r + i(vi)))
+  let nn = $n + 1
+  set n = "$&nn"
+  let tdb = vdb(t)
+  let tph = 180/pi*cph(t)
+  let fu = -1
+  let phu = -1000
+  meas ac fu when tdb=0 fall=1
+  meas ac phu find tph when tdb=0 fall=1
+  let pm = 180 + phu
+  let fc = fu/1e6
+  let tf = mag(t)*frequency/1e6
+  let ft = -1
+  meas ac ft find tf at=1e6
+  echo "ft_mhz_code$code = $&ft"
+  echo "fc_mhz_code$code = $&fc"
+  echo "pm_deg_code$code = $&pm"
+end
+* slew: 1 V up and down at OUT, code 16
+alterparam code = 16
+reset
+tran 0.2n 2.6u 0 0.5n
+let dvo = deriv(v(out))
+meas tran srr max dvo from=1u to=2u
+meas tran srf min dvo from=2u to=2.6u
+let sr = (srr - srf - abs(srr + srf))/2/1e6
+echo "sr_vus = $&sr"
+.endc
+.end

@@ -1,0 +1,265 @@
+# erdel-sense: datasheet
+
+Trimmed ground-side current-sense amplifier, hard macro, IHP SG13G2 (sg13_hv MOS on
+3.3 V, rppd and rsil resistors, cap_cmim). OUT = VREF + 5 (SNSP - SNSN) for the
+peak-current loop of a 1 MHz buck controller; 1% settling in 72 ns worst case; offset
+trimmed to 1.0 mV at 27 C by a 5-bit fuse code that unbalances the degeneration
+resistors of the first stage's mirror load.
+
+Every figure below names the run that made it and whether it comes from the
+schematic, the extracted core or the model. "Extracted core": csa_core extracted from
+its drawn layout (capacitance only), the other leaves as schematics with estimated
+wire loads.
+
+## 1. Design
+
+```
+ IBIAS 10uA -->[bias_dist]--PB--------------+---------------+
+                                             |               |
+ SNSP --50R--+   +-----------+   AP   +------v------+  +-----v------+
+             +-->| gain_net  |------->| csa_core    |  | stage2     |
+ SNSN ---1R--+-->| rppd unit |   AN   | PMOS pair   |->| NMOS CS    |--+--> OUT
+ VREF --50R--+-->| R : 5R    |------->| NMOS mirror | 1| Cc (cmim)  |  |   5 pF
+             |   | Cf || 5R  |        | rsil degen  |  | Rz (rppd)  |  |
+             |   +-----^-----+        | + 5b trim   |  +------------+  |
+             |         +-----------feedback-------------------------------+
+             |                        +---^---------+                  |
+             |                         T/TB[4:0] (AVDD)                |
+             |   [ls_up x5] <-- code c[4:0] ---+                       |
+             |                                 |   +---------------+   |
+             +------------------------- INN ---|-->| cmp_strongarm |<--+ INP
+                  [ls_up]-[buffer] --CK(AVDD)--|-->| preamp, latch,|
+                                               |   | SR latch      |
+                                               |   +-------+-------+
+                                               |        [ls_dn] --> DEC (VDDL)
+                        +----------------------+-----------+
+ TCLK RST_N TRIM_EN --> | trim_engine (SystemVerilog, VDDL)| --> WORD[4:0], DONE
+ FUSE[4:0] -----------> | SAR on DEC; idle: c = FUSE^10000 |
+                        +----------------------------------+
+```
+
+**Gain.** gain_net holds twelve identical rppd units of 5 kOhm (2 um x 38.4 um): one
+unit R from each sense input to the op-amp inputs AP and AN, five in series (5R) from
+AP to VREF and from OUT to AN. The op-amp's inputs sit at VREF/6 + 5/6 V(SNSP), 0.05
+to 0.3 V, hence the PMOS input pair. Cf (cap_cmim 14 x 14 um, 0.29 pF) across each 5R
+sets the closed loop to G / (1 + s 5R Cf), tau_f = 7.2 ns at tt, and gives the loop a
+lead against the pair's input capacitance.
+
+**Op-amp.** Two stages. csa_core: PMOS pair (300 um / 1 um each) on a 10 x 5/1 um tail
+from PB, NMOS mirror load (300 um / 1 um each) with rsil degeneration under each side
+(ten 244 Ohm units, 2 x 68.8 um, interleaved with dummies) and the trim segments.
+stage2: NMOS common source (160 um / 0.5 um) with an 800 uA PMOS source load, Miller
+Cc 0.94 pF (cmim 25 x 25 um) in series with Rz 1.6 kOhm (rppd), the zero placed to damp
+the step at the fast corners. bias_dist: IBIAS into an NMOS diode mirrored 1:1 to the
+PMOS diode that sets PB; no self-bias, so no start-up state.
+
+**Offset trim.** The technique of the classic bipolar op-amps balanced by their
+load's emitter resistors: the code c adds binary rsil segments (unit 2 x 4.8 um, 21
+Ohm) to one side's degeneration and removes them from the other, with one fixed extra
+unit so that c = 16 is the zero. Each segment has a shorting switch (hv NMOS on a
+3.3 V gate, from ls_up) with Ron about 0.25 of its segment for every bit, so the
+switches scale the trim's step rather than bend it. correction(c) = (c - 16) x LSB at
+the sense input, LSB 0.8 mV nominal (4.0 mV at OUT); codes 0..31 span -12.8 to
++12.0 mV.
+
+**Comparator.** cmp_strongarm compares OUT with VREF during the trim only: a
+continuously biased PMOS input stage holds the large matched pair (320 um / 2 um,
+640 um2 each) so that neither OUT nor VREF sees switched charge, a StrongARM latch
+behind it, and an SR latch that holds the decision through reset. A 0.5 um rppd in
+one source leg sets the threshold 2.0 mV below VREF (half an LSB at OUT). The
+switching parts (clock buffer, latch, SR latch) run from AVDD through 250 Ohm and
+5 pF, which keeps their supply bounce off the input pair (kick 0.12 mV at OUT worst).
+
+**Logic.** The trim engine (rtl/trim_engine.sv, 121 cells of sg13g2_stdcell, 24 flops)
+runs on VDDL: a sign-only successive approximation from bit 4 to bit 0, each bit set,
+four TCLK cycles to settle, one cycle of comparator clock, the decision read a cycle
+later. Level shifters: ls_up (VDDL to AVDD, cross-coupled, no static current; the CK
+copy with an hv buffer) and ls_dn (the SR latch's outputs to VDDL).
+
+**Modes.** Normal (TRIM_EN low): code = FUSE xor 10000, the comparator in reset.
+Trim (TRIM_EN high): the search, then WORD and DONE. The code select and the
+comparator clock follow the TRIM_EN pin itself, with no clock: TRIM_EN low clears the
+search state asynchronously and applies the fuse code at once (finding E5 of the
+design review).
+
+## 2. Pins
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | supply | 0 | the one ground, logic included |
+| VDDL | supply | 1.08 to 1.32 V | trim logic: engine, level shifters' low side |
+| SNSP, SNSN | in | -0.02 to 0.3 V differential | Kelvin taps of the ground-side sense resistor; each carries about 13 uA into the gain network at 0 V input (VREF/6R on SNSP, OUT/6R on SNSN) |
+| VREF | in | 0.4 V | output reference |
+| IBIAS | in | 10 uA into the pin | bias reference |
+| OUT | out | 0.3 to 1.9 V in use | 0.4 V + 5 V(sense); drives the 5 pF PWM comparator |
+| TCLK | in | VDDL | trim clock, 10 MHz at most |
+| RST_N | in | VDDL | asynchronous reset, active low; low while VDDL rises |
+| TRIM_EN | in | VDDL | high: search and hold; low: fuse code, comparator in reset |
+| FUSE[4:0] | in | VDDL | fuse word F; applied code c = F xor 10000 (a blank part sits at code 16) |
+| WORD[4:0] | out | VDDL | word to fuse, c xor 10000, valid while DONE |
+| DONE | out | VDDL | search ended |
+
+Block ports (one file each; leaves drawn in xschem, levels above in SPICE):
+
+| block | ports | file |
+|---|---|---|
+| bias_dist | IBIAS PB AVDD VSS | design/xschem/bias_dist.sch |
+| csa_core (drawn) | INP INN OUT1 PB T[4:0] TB[4:0] AVDD VSS | design/xschem/csa_core.sch, layout/csa_core.tcl |
+| stage2 | IN OUT PB AVDD VSS | design/xschem/stage2.sch |
+| gain_net | SNSP SNSN VREF OUT AP AN VSS | design/xschem/gain_net.sch |
+| cmp_strongarm | INP INN CK OUTP OUTN PB AVDD VSS | design/xschem/cmp_strongarm.sch |
+| ls_up (6) | IN OUT OUTB VDDL AVDD VSS | design/xschem/ls_up.sch |
+| ls_dn | INP INN OUT VDDL VSS | design/xschem/ls_dn.sch |
+| csa_amp, csa_analog | core + stage2; every analog pin | design/spice/ |
+| trim_engine | tclk rst_n trim_en fuse[4:0] dec code[4:0] ck word[4:0] done | rtl/trim_engine.sv |
+
+## 3. Operating conditions, power-up and reset
+
+AVDD 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, -40 to 125 C. IBIAS 10 uA, VREF 0.4 V.
+
+**Supply order.** Either order is allowed. RST_N must be low while VDDL rises and
+until VDDL is valid. While AVDD is up and VDDL is absent, the level shifters hold a
+code of their own (up to +-12 mV at the sense input) until VDDL comes; OUT is valid
+1 us after both supplies are valid and RST_N has risen. Figures: the pwrup bench
+(benches/pwrup.tcl), both orders and an aborted search from random flop states, at
+every corner (section 5).
+
+**Reset.** RST_N low clears the engine, WORD included; the applied code is then the
+fuse code. TRIM_EN low clears the search (not WORD) at once, without TCLK.
+
+## 4. How each figure is measured
+
+Every bench uses the same front end (benches/fixture.spice): AVDD and VDDL from
+sources through 1 Ohm; IBIAS 10 uA with 10 MOhm across; SNSP from the stimulus through
+50 Ohm with 2 ns edges; SNSN to ground through 1 Ohm; VREF 0.4 V through 50 Ohm; OUT
+loaded by 5 pF; the comparator present. The code comes from FUSE (word 00000 = code
+16) unless the bench trims. Errors are taken against the sources (0.400 V + 5 V_gen),
+so the bench's own impedances count.
+
+| bench | what it does | figures |
+|---|---|---|
+| settle | SNSP 20 -> 80 mV at t0 after 2 us at 20 mV; final value the mean of OUT over t0 + 0.9..1.0 us; last exit from final +-3.0 mV (1% of the 300 mV step) minus t0, the worst of codes 0, 16, 31 | settle_ns, settle_fall_ns, overshoot_pct |
+| slew | 0 -> 200 mV, OUT 0.4 -> 1.4 V; 0.6 V over the 20-80% time, the slower edge | slew_vus |
+| gain | DC at 20 and 80 mV, (OUT80 - OUT20)/60 mV; the input pair's V_SD - V_DSsat at 0 V input, through a replica of each pair device held at its operating voltages | gain_vv, pair_vsd_margin_mv |
+| loop | loop broken at OUT (Tian's double injection); phase at unity loop gain, worst of codes 0, 16, 31 with the comparator in reset and latched | pm_deg, ugf_mhz (lowest), gbw_mhz, gm_db |
+| supply | transient, inputs at 50 mV, trim idle, mean supply currents over 5..6 us | iavdd_ma, ivddl_ua |
+| char | AC from AVDD and from both sense inputs together (input-referred, 5/abs(OUT/source)); DC sweep of SNSP | psrr_*, cmrr_*, vin_min/max_mv, vout_min/max_v |
+| trim | per mismatch sample (30, tt): the offset at each of 32 codes at 27, -40 and 125 C, the search through the engine at 27 C, the fused code's offset at each temperature plus the .noise estimate of the decision noise | offset_27_mv, offset_cold_mv, offset_hot_mv, offset_untrimmed_mv, kick_mv, trim_span_*, trim_step_* |
+| top | the whole circuit: the search at the corner, the word fused through FUSE, three periods of the 1 MHz ramp (0 -> 20 mV step, 20 -> 80 mV over 400 ns); error against 0.4 V + 5 V_gen(t - d) over t_edge + 120..400 ns, d in 0..30 ns minimising the peak (scripts/rampfit.tcl) | trim_done, ramp_err_pct, fit_delay_ns, kick_mv |
+| model | block simulations give the model's parameters; model and transistors each settle 20 -> 80 mV at codes 0, 16, 31 | settle_err_pct, settle_ns_model |
+| pwrup | both supply orders and an aborted search, from random flop states | see section 5 |
+| logic | rtl/tb: the engine's self-checking bench around the model, and the Icarus reset test | failures, reset_unknowns |
+| flow | the stock OpenROAD flow of the engine on sg13g2_stdcell, then slack at the slow and fast Liberty corners with a 5% derate | route_violations, setup/hold slack |
+
+Offsets are at the sense input, (OUT - 0.4 V)/5; the op-amp's own offset counts 6/5 there.
+
+## 5. Characterisation
+
+Corners: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, passives wcs), ss_cold (ss,
+3.0 V, -40 C, wcs), ff_cold (ff, 3.6 V, -40 C, bcs), ff_hot (ff, 3.0 V, 125 C, bcs),
+ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C); VDDL 1.2 / 1.08 / 1.08 / 1.32 /
+1.08 / 1.32 V. Typical is tt; for the trim rows, the median of the 30 samples.
+
+<!-- tables: begin -->
+<!-- tables: end -->
+
+### Figures beyond the rows
+
+From the char and supply benches of the run named in the extracted-core table (code
+16, inputs at 50 mV DC):
+
+<!-- char: begin -->
+<!-- char: end -->
+
+CMRR is that of the macro with the bench's source impedances (50 Ohm on SNSP, 1 Ohm on
+SNSN): the unequal sources unbalance the gain network by 49 Ohm in 5 kOhm, which sets
+it; the network's own units are equal.
+
+### Offset budget
+
+At the sense input, one sigma. Measured: doc/offset_budget.md (`make offset-split`,
+benches/offset_split.sp: the schematic at tt, seeds 1 to 100, the kit's mismatch on one
+group of devices at a time). Pelgrom estimates beside it from the kit's matching
+constants (hv pmos 4.5 mV um, hv nmos 7 mV um, sigma of Vt per device), referred
+through the design's ratios (op-amp input x 6/5; comparator at OUT / 5):
+
+| contributor | Pelgrom estimate | measured, one group on (100 draws) |
+|---|---|---|
+| input pair, 2 x 300 um2 pmos: 0.26 mV each, 0.37 mV across the pair | 0.44 mV | 0.65 mV |
+| mirror load, 2 x 300 um2 nmos: 0.57 mV across, over gm_pair (1 + gm_mirror R_deg)/gm_mirror, about 3 with I_D R_deg = 0.12 V | about 0.2 mV | 0.19 mV |
+| degeneration units, trim segments and their switches | (rsil units of 137 um2) | 0.04 mV |
+| gain network, rppd ratio | 0.1% x VREF/5 = 0.08 mV | 0.20 mV |
+| tail, bias and second stage | | 0.02 mV |
+| comparator, 2 x 640 um2 pmos: 0.25 mV at OUT (preamp threshold; the latch's share not in it) | 0.05 mV | 0.07 mV |
+| pair and mirror, root sum square | 0.48 mV | 0.67 mV |
+| every group, root sum square | | 0.70 mV |
+| every device at once | | 0.84 mV |
+
+The untrimmed spread (every device at once) reads 1.7 times the pair-and-mirror
+Pelgrom estimate. The rest comes from three places: the pair itself reads 1.5 times its
+threshold-only estimate (the kit draws threshold, mobility, width and length per
+device; their shares were not separated); the gain
+network adds 0.20 mV (its ratio mismatch moves the VREF/6 point that the two inputs
+compare); and the draws with every device on spread 1.2 times the groups' root sum
+square, within what 100 draws resolve for two independent sets (the kit's draws are
+not the same device by device when other devices are switched off). On the extracted
+core, the trim bench's 30 samples read 0.56 mV (run named in the table above).
+
+The mean offset, +0.62 mV in every draw, is not mismatch: the gain network draws
+VREF/6R = 13.3 uA out of SNSP at 0 V input, and the bench's 50 Ohm source on SNSP
+(against 1 Ohm on SNSN) turns it into 0.65 mV. With 1 Ohm on both, the nominal offset
+is -0.03 mV (the same deck with Rsnsp = 1 Ohm, mismatch off). A source impedance R_s
+on SNSP adds 13.3 uV per Ohm; the trim removes it when the tester's source matches the
+application's.
+
+After the trim (27 C) the residual is the quantisation (+-0.4 mV), the comparator's
+mismatch, the kick at the decision and the decision noise (an estimate from .noise,
+as ngspice has no periodic noise analysis), read by rows offset_trimmed_27, _cold and
+_hot.
+
+## 6. Curves
+
+Each from the run named in the extracted-core table; `make curves` after that run
+(scripts/curves.tcl) wrote them.
+
+![step response](step.png)
+
+Step response, 20 -> 80 mV at the sense input, code 16, six corners (settle bench,
+extracted core).
+
+![loop gain](loop_gain.png) ![loop phase](loop_phase.png)
+
+Loop gain and phase, code 16, comparator in reset (loop bench, extracted core).
+
+![trim transfer](trim_transfer.png)
+
+Offset at the sense input against code at -40, 27 and 125 C, one part (trim bench,
+sample 1, extracted core).
+
+![offset histogram](offset_hist.png)
+
+Offset before the trim (code 16) and after it (27 C, absolute plus the decision-noise
+estimate) over the 30 parts of the mismatch set (trim bench, extracted core).
+
+![ramp](ramp.png)
+
+The 1 MHz sense ramp at tt after the trim, third period, against the ideal 0.4 V +
+5 V(gen) (top bench, extracted core).
+
+## 7. The model
+
+model/csa_model.sv, for the controller's top-level simulation (Icarus or Verilator):
+
+    OUT(s) = [G / (1 + s tau_f)] [T(s) / (1 + T(s))] (v_s + V_OS - (c - 16) LSB) + VREF
+    T(s)   = (w_t / s) (1 + s tau_f) / ((1 + s/p) (1 + s/p2))
+
+with the integrator's rate SR tanh(w_t e / SR) and OUT within V_OL..V_OH; the trim
+interface through rtl/trim_engine.sv and the comparator's threshold VTH. Its
+parameters at a corner come from model/blocks.sp (gain and swing by a DC sweep, tau_f
+from the gain network alone, the loop gain's integrator constant F_T, crossover F_C and
+phase margin PM at codes 0, 16 and 31, the slew rate from a 1 V step); p and p2 follow
+from F_C and PM in closed form (comments in the model). The model's table in section 5
+holds them per corner, with the agreement on settling. The long records (DC transfer
+over 0..300 mV, the 32-code transfer at -40, 27 and 125 C) are in model_records.md
+(`make records`, the model's figures).
