@@ -19,6 +19,7 @@ LAYOUT := build/layout/csa_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= top
 RUN ?= build/signoff/erdel_sense
+RUN_NAME ?=
 CORNER ?= tt
 
 .PHONY: all netlists cosim layout check sim crossings plots curves records schematic offset-split clean
@@ -97,7 +98,7 @@ plots: all
 curves:
 	tclsh scripts/curves.tcl $(RUN) doc
 records:
-	tclsh scripts/records.tcl $(RUN) doc/model_records.md
+	tclsh scripts/records.tcl $(RUN) doc/model_records.md "$(RUN_NAME)"
 
 # the offset budget by contributor, from the mismatch set on the schematic
 offset-split: all

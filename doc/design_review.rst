@@ -73,8 +73,9 @@ crossover) are from the same run's logs.
      - A blank part (fuse 00000) would sit at code 0
      - applied code = FUSE xor 10000 in rtl/trim_engine.sv; the top and trim benches
        apply the word through FUSE as a tester fuses it
-     - built; the top bench shows code_applied after fusing; the logic bench is not
-       built yet (signoff/pending)
+     - met: the top bench shows code_applied after fusing; the logic bench
+       (rtl/tb/logic_tb.sv) checks the idle code FUSE xor 10000 for all 32 words,
+       with and without TCLK: row logic_bench, 0 failures of 332 checks
    * - S1
      - Settling and gain must be measured on the extracted core, not the schematic
      - csa_core's [[cell]] in signoff/erdel_sense.toml has its layout: every bench
@@ -123,9 +124,14 @@ crossover) are from the same run's logs.
      - done: loop bench at five corners
    * - D6
      - Power-up: with VDDL absent, ls_up holds a random code
-     - datasheet states the order; a bench shows both supply orders and an aborted
-       search
-     - open: the power-up bench and the datasheet are not built yet (signoff/pending)
+     - pwrup bench (benches/pwrup.tcl): AVDD first with VDDL 20 us later, the
+       reverse, and an aborted search, from random flop states, at every corner; rows
+       pwrup_code, pwrup_ck, pwrup_shift, pwrup_iavdd_vddl_absent; the datasheet
+       (section 3) states the order and the reset
+     - met after a fix: the bench found that ls_up held no state with VDDL absent
+       (its low side floated, 2.65 mA from AVDD at tt; doc/failures.md item 35);
+       with weak NMOS keepers it is a full latch: AVDD current with VDDL absent
+       @PWRUP_IAVDD@, code after power-up 19 (the fuse code) in both orders at every corner
    * - D7
      - Review table and pending list named issues and an order of work
      - this file; signoff/pending in the project's own terms
@@ -155,4 +161,9 @@ crossover) are from the same run's logs.
      - The engine chooses the fuse path from its clocked state
      - fuse path and comparator clock from the TRIM_EN pin; power-up and abort bench
        from random flop states
-     - open: the engine change and its bench are not built yet (signoff/pending)
+     - met: rtl/trim_engine.sv selects the code from the TRIM_EN pin and clears
+       the search asynchronously while TRIM_EN or RST_N is low; the comparator clock
+       is gated by the pin. pwrup bench: code 19 20 ns after TRIM_EN falls with TCLK
+       stopped (code 24 and CK high before), CK low throughout, at every corner; the
+       engine before the change fails it (code_err 13, ck_err 1; doc/failures.md item
+       36). Logic bench: aborts with TCLK running and stopped

@@ -33,8 +33,8 @@ proc plot::lines {file series args} {
     set ys_ [step $y0 $y1]
     set y0 [expr {floor($y0 / $ys_) * $ys_}]; set y1 [expr {ceil($y1 / $ys_) * $ys_}]
     if {$y1 == $y0} { set y1 [expr {$y0 + $ys_}] }
-    set px [list apply {{x0 x1 L W R x} {expr {$L + ($x - $x0) / ($x1 - $x0) * ($W - $L - $R)}}} $x0 $x1 $L $W $R]
-    set py [list apply {{y0 y1 T H B y} {expr {$H - $B - ($y - $y0) / ($y1 - $y0) * ($H - $T - $B)}}} $y0 $y1 $T $H $B]
+    set px [list apply {{x0 x1 L W R x} {expr {$L + double($x - $x0) / ($x1 - $x0) * ($W - $L - $R)}}} $x0 $x1 $L $W $R]
+    set py [list apply {{y0 y1 T H B y} {expr {$H - $B - double($y - $y0) / ($y1 - $y0) * ($H - $T - $B)}}} $y0 $y1 $T $H $B]
     set out {}
     lappend out "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='sans-serif' font-size='12'>"
     lappend out "<rect width='$W' height='$H' fill='white'/>"

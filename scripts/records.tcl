@@ -1,11 +1,12 @@
 # records.tcl: the model's long records (model/records_tb.sv) with the parameters of a
 # whole sign-off run at tt, written as doc/model_records.md
-#   tclsh scripts/records.tcl RUN_FOLDER OUT_MD
+#   tclsh scripts/records.tcl RUN_FOLDER OUT_MD ?RUN_NAME?
 # RUN_FOLDER: build/signoff/erdel_sense after `make check` (model bench at tt, trim
 # bench sample 1 for the part's offset, LSB and drift).
 
-lassign $argv run md
-if {$md eq ""} { puts stderr "usage: tclsh scripts/records.tcl RUN_FOLDER OUT_MD"; exit 2 }
+lassign $argv run md name
+if {$md eq ""} { puts stderr "usage: tclsh scripts/records.tcl RUN_FOLDER OUT_MD ?RUN_NAME?"; exit 2 }
+if {$name eq ""} { set name "the run in `$run`" }
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc figures {file} {
@@ -35,7 +36,7 @@ if {![regexp -line {^dc_error_max_mv = (\S+)} $out - emax]} { puts stderr "recor
 set fh [open $md w]
 puts $fh "# Model records (generated)\n"
 puts $fh "Written by `make records` (scripts/records.tcl) from the real-number model (model/csa_model.sv)"
-puts $fh "with the parameters of the run in `$run`: the model bench at tt (extracted core) and"
+puts $fh "with the parameters of $name: the model bench at tt (extracted core) and"
 puts $fh "sample 1 of the trim bench (offset [dict get $trim offset_untrimmed_mv] mV at code 16, LSB [dict get $trim trim_lsb_mv] mV,"
 puts $fh "drift [dict get $trim trim_drift_cold] at -40 C and [dict get $trim trim_drift_hot] at 125 C). These are the model's figures, not"
 puts $fh "a transistor run; the model's trim transfer is linear in the code by construction.\n"

@@ -79,7 +79,9 @@ proc table {run source} {
         if {[dict get $r min] ne "" && $lo < [dict get $r min]} { set ok 0 }
         if {[dict get $r max] ne "" && $hi > [dict get $r max]} { set ok 0 }
         set st [expr {$ok ? "met" : "missed"}]
-        if {[dict get $r stretch]} { append st " (stretch)" }
+        if {$lim eq "none"} {
+            set st reported
+        } elseif {[dict get $r stretch]} { append st " (stretch)" }
         if {!$ok && $name in $pending} { append st " (pending)" }
         set where [expr {[llength $vs] > 1 ? "[llength $vs] values" : [lindex [lindex [dict get $vals $name] 0] 0]}]
         lappend out "| $about | [dict get $r figure] ($where) | [fmt $lo] | [fmt $typ] | [fmt $hi] | $lim | [dict get $r unit] | $st |"

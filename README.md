@@ -46,10 +46,11 @@ presents the word to fuse.
 | csa_core | design/xschem/csa_core.sch, trim_leg.sch; layout/csa_core.tcl | PMOS pair 300u/1u, NMOS mirror 300u/1u with rsil degeneration (ten 244 Ohm units a side), binary rsil trim segments with hv NMOS shorting switches (Ron = 0.24 of each segment) at the VSS end of each leg; drawn in Magic, common-centroid (doc/csa_core_layout.png) |
 | stage2 | design/xschem/stage2.sch | NMOS common source at 800 uA, PMOS load from PB, Cc 0.94 pF cmim with Rz 1.6 kOhm rppd |
 | gain_net | design/xschem/gain_net.sch | 12 identical 5 kOhm rppd units (R : 5R), Cf 0.29 pF across each 5R |
-| cmp_strongarm | design/xschem/cmp_strongarm.sch | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer; the switching parts on a supply filtered by 1 kOhm and 2.4 pF |
-| ls_up, ls_dn | design/xschem/ls_up.sch, ls_dn.sch | level shifters VDDL to AVDD (code bits, CK) and back (decision) |
+| cmp_strongarm | design/xschem/cmp_strongarm.sch | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer; the switching parts on a supply filtered by 250 Ohm and 5 pF |
+| ls_up, ls_dn | design/xschem/ls_up.sch, ls_dn.sch | level shifters VDDL to AVDD (code bits, CK; a full latch with weak keepers, so it holds a rail state with VDDL absent) and back (decision) |
 | csa_amp, csa_analog | design/spice/*.spice | hand-written levels above: the op-amp, and every analog block joined |
-| trim_engine | rtl/trim_engine.sv, rtl/trim_engine_cosim.sv | the SAR, and its d_cosim wrapper (one input vector, one output vector) |
+| trim_engine | rtl/trim_engine.sv, rtl/trim_engine_cosim.sv | the SAR (code and comparator clock follow the TRIM_EN pin), and its d_cosim wrapper (one input vector, one output vector); rtl/tb: its self-checking bench and reset test; flow/: the stock OpenROAD flow on sg13g2_stdcell |
+| csa_model | model/csa_model.sv | the real-number model for the controller's top level, its parameters from model/blocks.sp at each corner |
 | trim_engine_x | design/spice/trim_engine_x.spice | the engine in an ngspice run: bridges, d_cosim, kit standard-cell buffers on VDDL |
 
 The leaves are drawn xschem schematics, the reasons for the sizes beside the
@@ -126,8 +127,12 @@ outside CI: doc/crossings.md (`make crossings`).
 - Tests: `make check` (tcltest files, then `signoff run` whole on every configuration
   in signoff/; prints signoff/pending and ends with `N passed, N failed`). CI runs
   `.ci/run`, which installs what it uses, runs `make` and then `make check`.
-- Outside CI: `make crossings` (the crossing corners, doc/crossings.md) and
-  `make plots` (the pictures of the core in doc/).
+- Outside CI: `make crossings` (the crossing corners, doc/crossings.md),
+  `make plots` (the pictures of the core), `make schematic` (every row on the drawn
+  schematics), `make offset-split` (doc/offset_budget.md), and after `make check`:
+  `make curves` (the datasheet's curves) and `make records` (doc/model_records.md).
+  `tclsh scripts/tables.tcl RUN SCHEMATIC_RUN COMMIT` writes the datasheet's tables.
+- The user's documents: doc/datasheet.md and doc/trim_procedure.md.
 
 ## Tools it needs
 
@@ -144,11 +149,15 @@ outside CI: doc/crossings.md (`make crossings`).
 design/xschem/   leaf cells (.sch, .sym); trim_leg.tcl types out the trim leg
 design/spice/    levels above: csa_amp, csa_analog, trim_engine_x
 layout/          csa_core.tcl (the drawn core, Magic), rules.tcl + rules.drc (two kit rules), plot.rb
-rtl/             trim_engine.sv, trim_engine_cosim.sv
-benches/         one ngspice deck per figure group; trim.tcl (the trim bench's command)
-scripts/         rampfit.tcl, flatten.tcl, crossings.tcl, check.tcl (make check)
+rtl/             trim_engine.sv, trim_engine_cosim.sv; tb/ its logic bench and reset test
+model/           csa_model.sv, its block simulations (blocks.sp) and bench (model.tcl)
+flow/            the trim engine's OpenROAD configuration and flow.tcl
+benches/         one ngspice deck per figure group; trim.tcl, pwrup.tcl (commands)
+scripts/         rampfit.tcl, flatten.tcl, deck.tcl, crossings.tcl, check.tcl (make check),
+                 plot.tcl, curves.tcl, tables.tcl, records.tcl, offset_split.tcl (doc/)
 tests/           *.test (tcltest), cases/ (own inputs), faults/ (planted faults)
-signoff/         *.limits.toml (locked copies), erdel_sense.toml, csa_core.toml, pending
-crossings/       crossings.toml: corners outside the locked set, for make crossings
-doc/             design_review.rst, failures.md, crossings.md (generated), core pictures
+signoff/         *.limits.toml (locked copies), erdel_sense.toml (+ erdel_sense/), csa_core.toml, pending
+crossings/       crossings.toml (corners outside the locked set), schematic.toml (make schematic)
+doc/             datasheet.md, trim_procedure.md, design_review.rst, failures.md,
+                 crossings.md, offset_budget.md, model_records.md (generated), pictures
 ```
