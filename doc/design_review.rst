@@ -28,7 +28,7 @@ crossover) are from the same run's logs.
        ahead of the StrongARM latch, and runs its switching parts from a filtered
        supply (avdd_sw); the trim and top benches print kick_mv (change of OUT - VREF
        during the decision of bit 0); rows kick_top, kick_trim
-     - met: kick_top 0.122 mV worst (ff_cold); kick_trim 0.082 mV worst over 30 samples; limit 0.25 mV. Once missed on the
+     - met: kick_top 0.117 mV worst (ff_cold); kick_trim 0.082 mV worst over 30 samples; limit 0.25 mV. Once missed on the
        extracted core (0.271 mV at ff_cold, AVDD bounce; doc/failures.md item 29)
    * - R2
      - Phase margin does not close at ff_cold with the plan's minima
@@ -49,8 +49,12 @@ crossover) are from the same run's logs.
      - trim bench: offset_hot_mv and offset_cold_mv over 30 samples with the code
        trimmed at 27 C (same draws); pair and mirror 300 um2; trim_drift_hot and
        trim_drift_cold print a
-     - met: 0.818 mV at 125 C, 0.479 mV at -40 C worst over 30 samples; held-out seeds
-       not run
+     - met: 0.997 mV at 125 C, 0.525 mV at -40 C worst over 30 samples (0.818 and
+       0.479 mV in the run of issue 6; the trimmed figures moved when ls_up gained two
+       devices a copy while the untrimmed offsets stayed the same sample by sample,
+       which points at the mismatch draws of the blocks netlisted after ls_up; not
+       traced further; sample 30 reads 0.626 mV at 27 C);
+       held-out seeds not run
    * - R5
      - Headroom at the wrong end: I_D R_deg grows 43% from ss_cold to ss_hot
      - gain bench prints pair_vsd_margin_mv (V_SD of each pair device minus the vdss of
@@ -131,7 +135,7 @@ crossover) are from the same run's logs.
      - met after a fix: the bench found that ls_up held no state with VDDL absent
        (its low side floated, 2.65 mA from AVDD at tt; doc/failures.md item 35);
        with weak NMOS keepers it is a full latch: AVDD current with VDDL absent
-       @PWRUP_IAVDD@, code after power-up 19 (the fuse code) in both orders at every corner
+       1.02 to 1.08 mA (limit 1.4 mA, row pwrup_iavdd_vddl_absent), code after power-up 19 (the fuse code) in both orders at every corner
    * - D7
      - Review table and pending list named issues and an order of work
      - this file; signoff/pending in the project's own terms

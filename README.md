@@ -66,59 +66,68 @@ from w and ng; the drawn core's come from its extraction.
 Every row of the specification and of the project, from the CI run of record:
 `.ci/run` (`make`, then `make check`, which runs `signoff run` whole on
 signoff/erdel_sense.toml and signoff/csa_core.toml) on a clean clone of commit
-24fb906 with an empty HOME, 2026-12-25 (later commits change only README.md and doc/): `41 passed, 0 failed`, both verdicts SIGNOFF OPEN,
-32 minutes. **csa_core is extracted** from its drawn layout (layout/csa_core.tcl;
+ea8fa32 with an empty HOME, 2026-12-25 (later commits change only README.md and doc/):
+`54 passed, 0 failed`, exit 0, in 50 minutes. **csa_core is extracted** from its drawn layout (layout/csa_core.tcl;
 Magic, capacitance only) in every bench; the other leaves are their **schematics**
-(xschem netlists with estimated wire loads). signoff's own lines say "on the
-schematic" while any cell is a schematic. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V,
-125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C), ff_hot (3.0 V, 125 C, bcs),
-and ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C; a crossing corner kept, see
-doc/failures.md item 30); mismatch rows: 30 fixed seeds at tt. Offsets are at the
-sense input.
+(xschem netlists with estimated wire loads); the model's figures come from the
+real-number model. signoff's own lines say "on the schematic" while any cell is a
+schematic. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C),
+ff_cold (3.6 V, -40 C), ff_hot (3.0 V, 125 C, bcs), and ff_wcs_cold (ff devices, wcs
+passives, 3.6 V, -40 C; doc/failures.md item 30); mismatch rows: 30 fixed seeds at tt.
+Offsets are at the sense input. The full tables (min, typical, max, per netlist
+source, the schematic's too) are in doc/datasheet.md, section 5.
 
-| row | limit | worst figure | where | state | netlist |
+| row | limit | worst figure | where | state | source |
 |---|---|---|---|---|---|
 | settle_1pct: 1% settling, 20 -> 80 mV step, worst of codes 0/16/31 | <= 120 ns | 71.5 ns | ss_hot | met | extracted core |
 | gain: closed-loop gain | 5.00 V/V +-1.5% | 4.987 V/V (4.987 to 4.989) | ff_hot | met | extracted core |
-| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate (0.06 mV rms) included | <= 1.0 mV | 0.599 mV | tt sample 20 | met | extracted core |
-| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.479 mV | tt sample 26 | met | extracted core |
-| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 0.818 mV | tt sample 20 | met | extracted core |
+| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate included | <= 1.0 mV | 0.626 mV | tt sample 30 | met | extracted core |
+| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.525 mV | tt sample 15 | met | extracted core |
+| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 0.997 mV | tt sample 30 | met | extracted core |
 | offset_untrimmed (reported) | none | -0.84 to +1.68 mV | tt, 30 samples | reported | extracted core |
-| phase_margin: gain-of-5 loop, worst of codes 0/16/31, comparator in reset and latched | >= 55 deg | 71.0 deg | ff_hot | met | extracted core |
+| phase_margin: worst of codes 0/16/31, comparator in reset and latched | >= 55 deg | 71.0 deg | ff_hot | met | extracted core |
 | supply_current: AVDD, trim idle | <= 1.4 mA | 1.046 mA | tt | met | extracted core |
 | trim_completes: whole circuit, search through the engine | >= 1 | 1 | every corner | met | extracted core |
 | ramp_error_typical: 1 MHz 20-80 mV ramp | <= 2% | 0.058% | tt | met | extracted core |
 | ramp_error: the same at every corner | <= 3% | 0.070% | ff_cold | met | extracted core |
 | ramp_fit_delay: best-fit delay of the ramp | <= 30 ns | 19.7 ns | ff_wcs_cold | met | extracted core |
-| model_agreement | <= 10% | not built | | open (pending) | |
-| logic_bench, logic_reset | 0 | not built | | open (pending) | |
-| flow_routed, flow setup/hold slack at slow and fast | 0 violations, >= 0 ns | not built | | open (pending) | |
+| model_agreement: model against transistors on 1% settling, largest of codes 0/16/31 | <= 10% | 6.4% | ff_hot | met | model and extracted core |
+| logic_bench: failed checks of the engine's bench around the model | 0 | 0 of 332 | | met | RTL, model |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | met | RTL |
+| flow_routed: routing violations, sg13g2_stdcell | 0 | 0 | | met | OpenROAD flow |
+| flow setup / hold slack, slow corner, 5% derate | >= 0 ns | 8.70 / 0.29 ns | | met | routed engine |
+| flow setup / hold slack, fast corner, 5% derate | >= 0 ns | 9.45 / 0.12 ns | | met | routed engine |
 | stretch: settle_1pct_80ns | <= 80 ns | 71.5 ns | ss_hot | met (gates nothing) | extracted core |
 | stretch: slew | >= 20 V/us | 28.7 V/us | ss_hot | met (gates nothing) | extracted core |
 
-The project's own rows (signoff/erdel_sense.toml), for the design reviews' findings,
-in the same run: comparator kickback at OUT 0.122 mV worst (ff_cold; whole circuit, limit 0.25 mV,
-R1) and 0.082 mV over the mismatch set; input-pair headroom 327 mV worst (ss_hot; R5); trim
-transfer at 27 C over the mismatch set: code 0 at -13.19 mV or beyond, code 31 at +12.35 mV or beyond, steps
-0.783 to 0.865 mV. Also printed by the benches of that run: overshoot 0.79% (ff_hot) worst; lowest loop
-crossover 13.2 MHz (ss_hot).
+The project's own rows (signoff/erdel_sense/common.toml, trim.toml), same run:
+comparator kickback at OUT 0.117 mV worst (ff_cold; limit 0.25 mV, R1) and 0.082 mV
+over the mismatch set; input-pair headroom 327 mV worst (ss_hot; R5); trim transfer
+at 27 C over the mismatch set: code 0 at -13.19 mV or beyond, code 31 at +12.35 mV or
+beyond, steps 0.783 to 0.865 mV; the model's own settling 71.5 ns worst (ss_hot);
+power-up (D6, E5): the fuse code at the switches after power-up in either order and
+after an aborted search with TCLK stopped, the comparator clock low, nothing left in
+OUT against a part powered from t = 0, and 1.02 to 1.08 mA from AVDD while VDDL is
+absent, at every corner. Reported with no limit: PSRR 80.7 dB at 100 kHz and 61.0 dB
+at 1 MHz worst, CMRR 56.8 dB worst (with the bench's 50 Ohm / 1 Ohm sources), linear
+input from -43 mV (at most, ss_hot) to +483 mV (at least, ff_hot), idle VDDL current 0.3 nA.
 
 The drawn core alone (signoff/csa_core.toml, same run): DRC zero errors (the kit's
-KLayout deck), LVS match, 331 x 110 um; core_trim_span 21.6 mV (at least 20.7
-mV at the op-amp inputs, tt, extracted). The two kit rules measured by layout/rules.tcl
-on the drawn core: LU.b 9.65 um (at most 20), Metal1 wide-line space 0.80 um (at
-least 0.22), Metal2-5 1.74 um (at least 0.24); the 10 um rules find no Metal1 line that
-wide and no neighbour within 3 um of the six Metal2-5 lines that are, and the core has
-no TopMetal2; their rows in csa_core.toml stand in
+KLayout deck), LVS match, 331 x 110 um; core_trim_span 21.6 mV (at least 20.7 mV at
+the op-amp inputs, tt, extracted). The two kit rules measured by layout/rules.tcl on
+the drawn core: LU.b 9.65 um (at most 20), Metal1 wide-line space 0.80 um (at least
+0.22), Metal2-5 1.74 um (at least 0.24); their rows in csa_core.toml stand in
 signoff/pending on a tool limit (reason "tool:"), and tests/rules_core.test holds them
-in `make check`. Planted faults, both caught in that run: a mistyped gain-network unit
-(gain row, 4.77164 V/V) and a slip in the common-centroid pattern of the layout script
-(LVS).
+in `make check`, reading the limits from csa_core.toml. Planted faults, all four
+caught in that run: a mistyped gain-network unit (row gain), a digit swap in stage2's
+Miller capacitor (row model_settle, the model's settling past 120 ns at ss_hot), a
+slip in the common-centroid pattern of the layout script (LVS), and the last bit's
+decision dropped from WORD in the engine (row logic_bench).
 
-Every binding row is met; the verdict is SIGNOFF OPEN because the parts not built yet
-(model, logic bench, reset test, flow, power-up bench, datasheet) stand in
-signoff/pending with the rule rows above. It is not a sign-off. Crossing corners
-outside CI: doc/crossings.md (`make crossings`).
+signoff/erdel_sense.toml: **SIGNOFF PASS** (every check passed; faults: 3 of 3 caught). signoff/csa_core.toml: SIGNOFF OPEN, only on the
+six rule rows above, which signoff cannot read from a command that measures a GDS.
+It is not a sign-off of the macro while those stand. Crossing corners outside CI:
+doc/crossings.md (`make crossings`, an earlier commit, named there).
 
 ## Commands
 

@@ -224,3 +224,8 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     then the flow's own tree. Fixed: `make -f $FLOW_HOME/Makefile` from the run folder.
     A first SDC false-pathed RST_N and TRIM_EN entirely and left two ports
     unconstrained; they now have a 10 ns bound to the flops they clear.
+38. **The characterisation bench did not run in CI (run of commit 758196f: "not run,
+    as no row uses them: char").** signoff runs only the benches that some row reads.
+    Fixed: the reported figures (PSRR, CMRR, input range, swing, idle VDDL current)
+    are rows with no limit (stretch, printed and gating nothing), as offset_untrimmed
+    already was.
