@@ -107,9 +107,11 @@ dict for {g -} $groups {
         lappend off($g) $o; lappend thr($g) $h
     }
 }
+set rev [exec git -C $root rev-parse --short HEAD]
+if {[exec git -C $root status --porcelain -- design benches scripts] ne ""} { append rev " with uncommitted changes to the design, benches or scripts" }
 set fh [open [file join $root $md] w]
 puts $fh "# Offset budget by contributor (generated)\n"
-puts $fh "Written by `make offset-split` (scripts/offset_split.tcl, benches/offset_split.sp): the"
+puts $fh "Written by `make offset-split` on commit $rev (scripts/offset_split.tcl, benches/offset_split.sp): the"
 puts $fh "schematic of every leaf at tt, 27 C, seeds 1 to $seeds, with the kit's mismatch on one"
 puts $fh "group of devices at a time (mm_ok = 0 on every other device; a group's draws are not"
 puts $fh "those of the same seed in the full run). Offset: (OUT - 0.4 V)/5 at the sense input,"
