@@ -2,14 +2,17 @@
 
 Trimmed ground-side current-sense amplifier, hard macro, IHP SG13G2 (sg13_hv MOS on
 3.3 V, rppd and rsil resistors, cap_cmim). OUT = VREF + 5 (SNSP - SNSN) for the
-peak-current loop of a 1 MHz buck controller; 1% settling in 72 ns worst case; offset
-trimmed to 1.0 mV at 27 C by a 5-bit fuse code that unbalances the degeneration
+peak-current loop of a 1 MHz buck controller; 1% settling in 71.5 ns worst case
+(settle bench, ss_hot, extracted core, the CI run of record named in section 5);
+offset trimmed to 1.0 mV at 27 C by a 5-bit fuse code that unbalances the degeneration
 resistors of the first stage's mirror load.
 
 Every figure below names the run that made it and whether it comes from the
 schematic, the extracted core or the model. "Extracted core": csa_core extracted from
 its drawn layout (capacitance only), the other leaves as schematics with estimated
-wire loads.
+wire loads. Sizes and design values (R, Cf, Cc, currents) are the schematics'; a
+simulated figure in sections 1 to 4 comes from the CI run of record (`make check` on
+commit ea8fa32, extracted core) unless it names another run.
 
 ## 1. Design
 
@@ -42,7 +45,8 @@ wire loads.
 unit R from each sense input to the op-amp inputs AP and AN, five in series (5R) from
 AP to VREF and from OUT to AN. The op-amp's inputs sit at VREF/6 + 5/6 V(SNSP), 0.05
 to 0.3 V, hence the PMOS input pair. Cf (cap_cmim 14 x 14 um, 0.29 pF) across each 5R
-sets the closed loop to G / (1 + s 5R Cf), tau_f = 7.2 ns at tt, and gives the loop a
+sets the closed loop to G / (1 + s 5R Cf), tau_f = 7.2 ns at tt (model bench, gain_net's
+schematic alone), and gives the loop a
 lead against the pair's input capacitance.
 
 **Op-amp.** Two stages. csa_core: PMOS pair (300 um / 1 um each) on a 10 x 5/1 um tail
@@ -68,9 +72,11 @@ continuously biased PMOS input stage holds the large matched pair (320 um / 2 um
 behind it, and an SR latch that holds the decision through reset. A 0.5 um rppd in
 one source leg sets the threshold 2.0 mV below VREF (half an LSB at OUT). The
 switching parts (clock buffer, latch, SR latch) run from AVDD through 250 Ohm and
-5 pF, which keeps their supply bounce off the input pair (kick 0.12 mV at OUT worst).
+5 pF, which keeps their supply bounce off the input pair (kick 0.117 mV at OUT worst,
+top bench, ff_cold, extracted core).
 
-**Logic.** The trim engine (rtl/trim_engine.sv, 121 cells of sg13g2_stdcell, 24 flops)
+**Logic.** The trim engine (rtl/trim_engine.sv, 121 cells of sg13g2_stdcell after
+synthesis, 24 of them flops: the flow bench's synthesis report)
 runs on VDDL: a sign-only successive approximation from bit 4 to bit 0, each bit set,
 four TCLK cycles to settle, one cycle of comparator clock, the decision read a cycle
 later. Level shifters: ls_up (VDDL to AVDD, cross-coupled, no static current; the CK
@@ -314,7 +320,7 @@ it; the network's own units are equal.
 
 ### Offset budget
 
-At the sense input, one sigma. Measured: doc/offset_budget.md (`make offset-split`,
+At the sense input, one sigma. Measured: doc/offset_budget.md (`make offset-split` on commit 6747a8a,
 benches/offset_split.sp: the schematic at tt, seeds 1 to 100, the kit's mismatch on one
 group of devices at a time). Pelgrom estimates beside it from the kit's matching
 constants (hv pmos 4.5 mV um, hv nmos 7 mV um, sigma of Vt per device), referred
@@ -345,7 +351,8 @@ core, the trim bench's 30 samples read 0.56 mV (run named in the table above).
 The mean offset, +0.62 mV in every draw, is not mismatch: the gain network draws
 VREF/6R = 13.3 uA out of SNSP at 0 V input, and the bench's 50 Ohm source on SNSP
 (against 1 Ohm on SNSN) turns it into 0.65 mV. With 1 Ohm on both, the nominal offset
-is -0.03 mV (the same deck with Rsnsp = 1 Ohm, mismatch off). A source impedance R_s
+is -0.03 mV (a one-off run of benches/offset_split.sp with Rsnsp = 1 Ohm and mismatch
+off, schematic, before commit 758196f; not kept or repeated). A source impedance R_s
 on SNSP adds 13.3 uV per Ohm; the trim removes it when the tester's source matches the
 application's.
 

@@ -179,22 +179,26 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     of `make crossings`. The crossing ff_wcs_cold is now a corner of
     signoff/erdel_sense.toml.
 31. **The model's first loop, a two-pole fit, settled 13 to 16% early at the cold
-    corners with wcs passives (ss_cold, ff_wcs_cold) and 10% late at ff_hot (model
-    bench, extracted core, codes 0, 16, 31).** The loop was L = K/(s (1 + s/p2)) from
+    corners with wcs passives (ss_cold, ff_wcs_cold) and 10% late at ff_hot (drafts of
+    the model bench run by hand on the extracted netlists and headers of the issue-6
+    CI run, six corners, codes 0, 16, 31; not committed).** The loop was L = K/(s (1 + s/p2)) from
     the crossover and the phase margin alone; the transistors' loop gain has a lead
     doublet (Cf across 5R against the pair's input capacitance: |T| f rises 10% above
     4 MHz at ss_cold), which leaves a slow tail of about 13 ns that the fit had not.
     A tanh slew law changed nothing (the 300 mV step is not slew-bound). Fixed: T(s) =
     (w_t/s) (1 + s tau_f)/((1 + s/p)(1 + s/p2)), with w_t from |T| f at 1 MHz, the zero
     at the feedback network's own tau_f, and p, p2 solved from the crossover and phase
-    margin in closed form; the largest difference fell to 6.4% (ff_hot, code 0).
+    margin in closed form; the largest difference fell to 6.4% (ff_hot, code 0; the
+    same figure in the CI run of commit ea8fa32).
 32. **The model stopped on a loop with more than 90 degrees of margin (model bench
-    on the stage2 Cc fault, tt and ss_hot).** The closed form gave a b < 0 (no second
+    run by hand on the issue-6 extracted netlists with stage2's Cc length edited to
+    52u, tt and ss_hot).** The closed form gave a b < 0 (no second
     pole within reach) and the model called $fatal, which a fault run counts as a
     crash, not a catch. Fixed: a pole out of reach is held at 0.2/DT; the model then
-    tracked the faulty transistors within 1.8%.
+    tracked the faulty transistors within 1.8% (those hand runs; in CI the fault's row
+    is model_settle).
 33. **The model's OUT was NaN for a whole run when the engine's code was unknown at
-    its first step (logic bench, inputs at X until 1 ns).** The loop constants were
+    its first step (a draft of the logic bench, inputs at X until 1 ns, before commit 758196f).** The loop constants were
     computed when the code changed, and X !== X is false, so they were never
     computed and 0/0 entered the lead state. Fixed: the model applies the last known
     code while the engine's is unknown, starting from 16. ($isunknown misread a vector
@@ -203,8 +207,9 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     running benches/settle.sp).** signoff starts command benches in the root, and the
     deck's wrdata names a bare file. Fixed: scripts/deck.tcl runs ngspice in the run
     folder.
-35. **With AVDD up and VDDL absent, ls_up held no state and drew current (pwrup
-    bench, AVDD first: 2.65 mA from AVDD at tt, 3.75 mA at ff_wcs_cold, against
+35. **With AVDD up and VDDL absent, ls_up held no state and drew current (drafts
+    of the pwrup bench by signoff sim at six corners, extracted core, before commit
+    758196f; AVDD first: 2.65 mA from AVDD at tt, 3.75 mA at ff_wcs_cold, against
     1.05 mA idle).** With both pull-downs off nothing held the latch's low side: it
     rose with AVDD to about half of it, every shifter's output inverter conducted and
     the trim switches sat half on (T at 0.73 to 1.20 V). Design review D6 had assumed
@@ -212,10 +217,12 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     / 4 um) cross-coupled under x and y make the latch full; alone at ss_cold, VDDL
     absent, it settles at a rail with 26 pA from AVDD (178 uA before), and its delay
     at ss_cold with VDDL 1.08 V grew from 0.85 / 1.88 ns to 1.08 / 2.36 ns (rise /
-    fall into 100 fF, a scratch deck), within its 5 ns budget. Row
-    pwrup_iavdd_vddl_absent holds the AVDD current while VDDL is late.
+    fall into 100 fF, a scratch deck of ls_up alone, not kept), within its 5 ns
+    budget. Row pwrup_iavdd_vddl_absent holds the AVDD current while VDDL is late:
+    1.02 to 1.08 mA in the CI run of commit ea8fa32 (extracted core).
 36. **The first engine's fuse path (E5) is shown failing by the power-up bench.**
-    Built from the engine before the change, the bench read code 30 after power-up
+    Built from the engine before the change (a scratch copy, signoff sim at tt,
+    before commit 758196f), the bench read code 30 after power-up
     AVDD first, code 6 with CK high VDDL first, and code 24 with CK high after the
     abort (code_err 13, ck_err 1). rtl/trim_engine.sv now selects the code from the
     TRIM_EN pin and clears the search asynchronously while TRIM_EN or RST_N is low.

@@ -1,6 +1,6 @@
 # Offset budget by contributor (generated)
 
-Written by `make offset-split` (scripts/offset_split.tcl, benches/offset_split.sp): the
+Written by `make offset-split` on commit 6747a8a (scripts/offset_split.tcl, benches/offset_split.sp): the
 schematic of every leaf at tt, 27 C, seeds 1 to 100, with the kit's mismatch on one
 group of devices at a time (mm_ok = 0 on every other device; a group's draws are not
 those of the same seed in the full run). Offset: (OUT - 0.4 V)/5 at the sense input,
@@ -11,7 +11,7 @@ is not in it. Mean and standard deviation over the 100 draws.
 
 | group | amplifier offset, mean (mV) | sigma (mV) | comparator threshold at OUT, mean (mV) | sigma (mV) | comparator sigma at the sense input (mV) |
 |---|---|---|---|---|---|
-| every device | +0.617 | 0.836 | -2.507 | 0.372 | 0.074 |
+| every device | +0.617 | 0.836 | -2.629 | 0.356 | 0.071 |
 | input pair (csa_core XMPA, XMPB) | +0.631 | 0.647 | -2.588 | 0.000 | 0.000 |
 | mirror load (csa_core XMNA, XMNB) | +0.601 | 0.186 | -2.588 | 0.000 | 0.000 |
 | degeneration, trim segments and switches (csa_core trim legs) | +0.620 | 0.040 | -2.588 | 0.000 | 0.000 |
