@@ -49,13 +49,8 @@ module trim_engine #(
     end else begin
       en_sync <= {en_sync[0], 1'b1};
       ck_q    <= 1'b0;
-      if (!en) begin
-        state <= IDLE;
-        sar   <= 5'b00000;
-        trial <= 5'b00000;
-        phase <= '0;
-        done  <= 1'b0;
-      end else begin
+      // until en rises the search flops hold what the clear gave them
+      if (en) begin
         unique case (state)
           IDLE: begin                       // first trial: 10000
             state <= SEARCH;

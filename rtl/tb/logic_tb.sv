@@ -274,20 +274,16 @@ module logic_case #(
     end
     chk(nedge == 0, "a tclk edge during the stopped sweep (bench)");
     clk_run = 1;
-    for (int k = 0; k < 32; k++) begin
-      f = 5'((7 * k + 3) % 32);
-      #36.3 fuse = f;
-      #1;
-      chk(code === (f ^ 5'b10000) && ck === 1'b0,
-          $sformatf("tclk running, fuse %05b: code %0d ck %b", f, code, ck));
-    end
-    rst_n = 1'b0;
-    for (int k = 0; k < 32; k++) begin
-      f = 5'((13 * k + 5) % 32);
-      #36.3 fuse = f;
-      #1;
-      chk(code === (f ^ 5'b10000) && ck === 1'b0,
-          $sformatf("rst_n low, fuse %05b: code %0d ck %b", f, code, ck));
+    // pass 0: tclk running; pass 1: rst_n low as well (other word orders)
+    for (int pass = 0; pass < 2; pass++) begin
+      rst_n = (pass == 0);
+      for (int k = 0; k < 32; k++) begin
+        f = 5'(pass == 0 ? (7 * k + 3) % 32 : (13 * k + 5) % 32);
+        #36.3 fuse = f;
+        #1;
+        chk(code === (f ^ 5'b10000) && ck === 1'b0,
+            $sformatf("%s, fuse %05b: code %0d ck %b", pass == 0 ? "tclk running" : "rst_n low", f, code, ck));
+      end
     end
     rst_n = 1'b1;
     #10;
