@@ -66,8 +66,9 @@ from w and ng; the drawn core's come from its extraction.
 Every row of the specification and of the project, from the CI run of record:
 `.ci/run` (`make`, then `make check`, which runs `signoff run` whole on
 signoff/erdel_sense.toml and signoff/csa_core.toml) on a clean clone of commit
-ea8fa32 with an empty HOME, 2026-12-25 (later commits change only README.md and doc/):
-`54 passed, 0 failed`, exit 0, in 50 minutes. **csa_core is extracted** from its drawn layout (layout/csa_core.tcl;
+b8afd3b with an empty HOME, 2026-12-25 (later commits change only README.md and doc/):
+`54 passed, 0 failed`, exit 0, in 48 minutes. Every figure equals that of the run before it (commit ea8fa32, `54 passed, 0
+failed`) but the flow's slacks, which moved with the engine's simplification. **csa_core is extracted** from its drawn layout (layout/csa_core.tcl;
 Magic, capacitance only) in every bench; the other leaves are their **schematics**
 (xschem netlists with estimated wire loads); the model's figures come from the
 real-number model. signoff's own lines say "on the schematic" while any cell is a
@@ -95,8 +96,8 @@ source, the schematic's too) are in doc/datasheet.md, section 5.
 | logic_bench: failed checks of the engine's bench around the model | 0 | 0 of 332 | | met | RTL, model |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | met | RTL |
 | flow_routed: routing violations, sg13g2_stdcell | 0 | 0 | | met | OpenROAD flow |
-| flow setup / hold slack, slow corner, 5% derate | >= 0 ns | 8.70 / 0.29 ns | | met | routed engine |
-| flow setup / hold slack, fast corner, 5% derate | >= 0 ns | 9.45 / 0.12 ns | | met | routed engine |
+| flow setup / hold slack, slow corner, 5% derate | >= 0 ns | 8.65 / 0.30 ns | | met | routed engine |
+| flow setup / hold slack, fast corner, 5% derate | >= 0 ns | 9.43 / 0.12 ns | | met | routed engine |
 | stretch: settle_1pct_80ns | <= 80 ns | 71.5 ns | ss_hot | met (gates nothing) | extracted core |
 | stretch: slew | >= 20 V/us | 28.7 V/us | ss_hot | met (gates nothing) | extracted core |
 

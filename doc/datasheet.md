@@ -12,7 +12,7 @@ schematic, the extracted core or the model. "Extracted core": csa_core extracted
 its drawn layout (capacitance only), the other leaves as schematics with estimated
 wire loads. Sizes and design values (R, Cf, Cc, currents) are the schematics'; a
 simulated figure in sections 1 to 4 comes from the CI run of record (`make check` on
-commit ea8fa32, extracted core) unless it names another run.
+commit b8afd3b, extracted core) unless it names another run.
 
 ## 1. Design
 
@@ -173,7 +173,7 @@ ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C); VDDL 1.2 / 1.08 / 1.08 / 1
 ### Extracted core
 
 csa_core extracted from its drawn layout (capacitance only), every other leaf its
-schematic with estimated wire loads: `make check` (the CI run) on commit ea8fa32,
+schematic with estimated wire loads: `make check` (the CI run) on commit b8afd3b,
 six corners (the trim rows: 30 mismatch samples at tt).
 
 | parameter | figure | min | typical | max | limit | unit | status |
@@ -194,10 +194,10 @@ six corners (the trim rows: 30 mismatch samples at tt).
 | failed checks of the trim engine's self-checking bench | logic.failures (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | outputs unknown after reset, in Icarus | logic.reset_unknowns (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | routing violations of the trim engine in the sg13g2_stdcell flow | flow.route_violations (tt) | 0 | 0 | 0 | <= 0 |  | met |
-| flow_setup_slow | flow.setup_slack_slow_ns (tt) | 8.698 | 8.698 | 8.698 | >= 0 | ns | met |
-| flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2909 | 0.2909 | 0.2909 | >= 0 | ns | met |
-| flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.45 | 9.45 | 9.45 | >= 0 | ns | met |
-| flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1227 | 0.1227 | 0.1227 | >= 0 | ns | met |
+| flow_setup_slow | flow.setup_slack_slow_ns (tt) | 8.655 | 8.655 | 8.655 | >= 0 | ns | met |
+| flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2956 | 0.2956 | 0.2956 | >= 0 | ns | met |
+| flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.429 | 9.429 | 9.429 | >= 0 | ns | met |
+| flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1246 | 0.1246 | 0.1246 | >= 0 | ns | met |
 | stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 40.18 | 54.07 | 71.46 | <= 80 | ns | met (stretch) |
 | stretch: output slew rate | slew.slew_vus (6 values) | 28.7 | 38.28 | 50.74 | >= 20 | V/us | met (stretch) |
 | R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.06257 | 0.08069 | 0.117 | <= 0.25 | mV | met |
@@ -225,7 +225,7 @@ six corners (the trim rows: 30 mismatch samples at tt).
 ### Schematic
 
 Every leaf as drawn in xschem, csa_core with its schematic wire loads: `make schematic`
-on commit ea8fa32. The trim bench (30 samples) is not part of this run: its rows read
+on commit b8afd3b. The trim bench (30 samples) is not part of this run: its rows read
 'not run on this source'.
 
 | parameter | figure | min | typical | max | limit | unit | status |
@@ -246,10 +246,10 @@ on commit ea8fa32. The trim bench (30 samples) is not part of this run: its rows
 | failed checks of the trim engine's self-checking bench | logic.failures (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | outputs unknown after reset, in Icarus | logic.reset_unknowns (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | routing violations of the trim engine in the sg13g2_stdcell flow | flow.route_violations (tt) | 0 | 0 | 0 | <= 0 |  | met |
-| flow_setup_slow | flow.setup_slack_slow_ns (tt) | 8.698 | 8.698 | 8.698 | >= 0 | ns | met |
-| flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2909 | 0.2909 | 0.2909 | >= 0 | ns | met |
-| flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.45 | 9.45 | 9.45 | >= 0 | ns | met |
-| flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1227 | 0.1227 | 0.1227 | >= 0 | ns | met |
+| flow_setup_slow | flow.setup_slack_slow_ns (tt) | 8.655 | 8.655 | 8.655 | >= 0 | ns | met |
+| flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2956 | 0.2956 | 0.2956 | >= 0 | ns | met |
+| flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.429 | 9.429 | 9.429 | >= 0 | ns | met |
+| flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1246 | 0.1246 | 0.1246 | >= 0 | ns | met |
 | stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 38.79 | 53.12 | 71.18 | <= 80 | ns | met (stretch) |
 | stretch: output slew rate | slew.slew_vus (6 values) | 28.75 | 38.32 | 50.76 | >= 20 | V/us | met (stretch) |
 | R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.05933 | 0.07693 | 0.09548 | <= 0.25 | mV | met |
@@ -278,7 +278,7 @@ on commit ea8fa32. The trim bench (30 samples) is not part of this run: its rows
 
 The real-number model (model/csa_model.sv) with its parameters from the block
 simulations of the model bench at each corner (extracted core), against the
-transistors' settling, worst of codes 0, 16 and 31: `make check` on commit ea8fa32.
+transistors' settling, worst of codes 0, 16 and 31: `make check` on commit b8afd3b.
 
 | corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | SR (V/us) | settle, model (ns) | settle, transistors (ns) | difference (%) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -1,7 +1,7 @@
 # Model records (generated)
 
 Written by `make records` (scripts/records.tcl) from the real-number model (model/csa_model.sv)
-with the parameters of `make check` (the CI run) on commit ea8fa32: the model bench at tt (extracted core) and
+with the parameters of `make check` (the CI run) on commit b8afd3b: the model bench at tt (extracted core) and
 sample 1 of the trim bench (offset 0.2286 mV at code 16, LSB 0.8411 mV,
 drift -0.1434 at -40 C and 0.2037 at 125 C). These are the model's figures, not
 a transistor run; the model's trim transfer is linear in the code by construction.
