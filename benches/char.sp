@@ -1,4 +1,5 @@
-erdel-sense char: figures reported beyond the rows (PSRR, CMRR, input range, output swing)
+erdel-sense char: figures reported beyond the rows (noise, PSRR, CMRR, input range, output swing)
+* noise: an estimate from .noise, with the bench's sources' own noise in it
 .include $ROOT/design/spice/csa_amp.spice
 .include $ROOT/design/spice/csa_analog.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
@@ -8,6 +9,24 @@ Vgen gen 0 0.05
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* noise at OUT referred to the sense input: density at 100 kHz and 1 MHz, and rms
+* from 10 Hz to 10 MHz
+alter vgen ac = 1
+noise v(out) vgen dec 20 10 10meg
+let ntot = inoise_total
+set ntot_s = "$&ntot"
+setplot previous
+* 20 points a decade from 10 Hz: 100 kHz is point 80, 1 MHz point 100
+let noise_100k_nv = inoise_spectrum[80]*1e9
+let noise_1m_nv = inoise_spectrum[100]*1e9
+let noise_rms_uv = $ntot_s*1e6
+let f80 = frequency[80]
+let f100 = frequency[100]
+echo "noise at $&f80 Hz and $&f100 Hz"
+echo "noise_100k_nv = $&noise_100k_nv"
+echo "noise_1m_nv = $&noise_1m_nv"
+echo "noise_rms_uv = $&noise_rms_uv"
+alter vgen ac = 0
 * supply rejection, input-referred: 5 / |OUT / AVDD|
 alter vavdd ac = 1
 ac dec 20 10k 10meg

@@ -4,6 +4,7 @@ erdel-sense top: the whole circuit, trimmed, then reproducing the 1 MHz sense ra
 .include $ROOT/design/spice/trim_engine_x.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/fixture.spice
+.param t_rst = 0.5u t_on = 1.5u t_off = 6.0u
 .include $ROOT/benches/trim_sequence.spice
 .model trim_engine_cosim_model d_cosim(simulation="$ROOT/build/cosim/trim_engine_cosim.so" delay=0.3n)
 Vgen gen 0 PWL(0 0 7u 0 7.002u 0.02 7.4u 0.08 7.402u 0

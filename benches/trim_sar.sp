@@ -5,6 +5,8 @@ erdel-sense trim, search: the production trim at 27 C on one mismatch sample
 .include $ROOT/design/spice/trim_engine_x.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/fixture.spice
+* RST_N at 0.2 us; the search from 1.0 us ends by 4.3 us (DONE), TRIM_EN falls at 4.5 us
+.param t_rst = 0.2u t_on = 1.0u t_off = 4.5u
 .include $ROOT/benches/trim_sequence.spice
 .model trim_engine_cosim_model d_cosim(simulation="$ROOT/build/cosim/trim_engine_cosim.so" delay=0.3n)
 Vgen gen 0 0
@@ -12,25 +14,25 @@ Vgen gen 0 0
 .control
 set num_threads=1
 save v(out) v(vref) v(done) v(ckl) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 0.5n 7u 0 2n
+tran 0.5n 5.5u 0 10n
 let half = 0.5*vddl_c
-meas tran vo16 avg v(out) from=1.0u to=1.45u
-meas tran votr avg v(out) from=6.5u to=7.0u
+meas tran vo16 avg v(out) from=0.5u to=0.95u
+meas tran votr avg v(out) from=5.0u to=5.5u
 let off_untrim_mv = (vo16 - 0.4)/5*1000
 let off_trim_mv = (votr - 0.4)/5*1000
 echo "off_untrim_mv = $&off_untrim_mv"
 echo "off_trim_mv = $&off_trim_mv"
-meas tran vdone find v(done) at=5.95u
+meas tran vdone find v(done) at=4.45u
 let trim_done = vdone gt half
 echo "trim_done = $&trim_done"
-meas tran vc4 find v(c4) at=6.8u
-meas tran vc3 find v(c3) at=6.8u
-meas tran vc2 find v(c2) at=6.8u
-meas tran vc1 find v(c1) at=6.8u
-meas tran vc0 find v(c0) at=6.8u
+meas tran vc4 find v(c4) at=5.3u
+meas tran vc3 find v(c3) at=5.3u
+meas tran vc2 find v(c2) at=5.3u
+meas tran vc1 find v(c1) at=5.3u
+meas tran vc0 find v(c0) at=5.3u
 let code = 16*(vc4 gt half) + 8*(vc3 gt half) + 4*(vc2 gt half) + 2*(vc1 gt half) + (vc0 gt half)
 echo "code_applied = $&code"
-meas tran t_ckl when v(ckl)=$&half rise=5 from=1.5u
+meas tran t_ckl when v(ckl)=$&half rise=5 from=1.0u
 let pre = t_ckl - 1n
 let post = t_ckl + 100n
 let dv = v(out) - v(vref)

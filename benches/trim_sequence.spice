@@ -4,9 +4,10 @@
 xeng TCLK RST_N TRIM_EN F4 F3 F2 F1 F0 DEC C4 C3 C2 C1 C0 CKL W4 W3 W2 W1 W0 DONE VDDL 0 trim_engine_x
 Vtclk tclk_src 0 PULSE(0 {vddl} 25n 2n 2n 48n 100n)
 Rtclk tclk_src TCLK 50
-Vrstn rstn_src 0 PWL(0 0 0.5u 0 0.502u {vddl})
+* the deck sets t_rst (RST_N rises), t_on and t_off (TRIM_EN high between them)
+Vrstn rstn_src 0 PWL(0 0 {t_rst} 0 {t_rst + 2n} {vddl})
 Rrstn rstn_src RST_N 50
-Vtrim trim_src 0 PWL(0 0 1.5u 0 1.502u {vddl} 6.0u {vddl} 6.002u 0)
+Vtrim trim_src 0 PWL(0 0 {t_on} 0 {t_on + 2n} {vddl} {t_off} {vddl} {t_off + 2n} 0)
 Rtrim trim_src TRIM_EN 50
 * tester: WORD strobed 50 ns after DONE's rise
 atw [W4 W3 W2 W1 W0 DONE] [tw4 tw3 tw2 tw1 tw0 tdone] tester_in

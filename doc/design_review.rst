@@ -50,7 +50,7 @@ crossover) are from the same run's logs.
        trimmed at 27 C (same draws); pair and mirror 300 um2; trim_drift_hot and
        trim_drift_cold print a
      - met: 0.997 mV at 125 C, 0.525 mV at -40 C worst over 30 samples (0.818 and
-       0.479 mV in the run of issue 6; the trimmed figures moved when ls_up gained two
+       0.479 mV in the CI run of commit 24fb906; the trimmed figures moved when ls_up gained two
        devices a copy while the untrimmed offsets stayed the same sample by sample,
        which points at the mismatch draws of the blocks netlisted after ls_up; not
        traced further; sample 30 reads 0.626 mV at 27 C);

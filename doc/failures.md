@@ -180,8 +180,8 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     signoff/erdel_sense.toml.
 31. **The model's first loop, a two-pole fit, settled 13 to 16% early at the cold
     corners with wcs passives (ss_cold, ff_wcs_cold) and 10% late at ff_hot (drafts of
-    the model bench run by hand on the extracted netlists and headers of the issue-6
-    CI run, six corners, codes 0, 16, 31; not committed).** The loop was L = K/(s (1 + s/p2)) from
+    the model bench run by hand on the extracted netlists and headers of the CI
+    run of commit 24fb906, six corners, codes 0, 16, 31; not committed).** The loop was L = K/(s (1 + s/p2)) from
     the crossover and the phase margin alone; the transistors' loop gain has a lead
     doublet (Cf across 5R against the pair's input capacitance: |T| f rises 10% above
     4 MHz at ss_cold), which leaves a slow tail of about 13 ns that the fit had not.
@@ -191,7 +191,7 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     margin in closed form; the largest difference fell to 6.4% (ff_hot, code 0; the
     same figure in the CI run of commit ea8fa32).
 32. **The model stopped on a loop with more than 90 degrees of margin (model bench
-    run by hand on the issue-6 extracted netlists with stage2's Cc length edited to
+    run by hand on the extracted netlists of the CI run of commit 24fb906 with stage2's Cc length edited to
     52u, tt and ss_hot).** The closed form gave a b < 0 (no second
     pole within reach) and the model called $fatal, which a fault run counts as a
     crash, not a catch. Fixed: a pole out of reach is held at 0.2/DT; the model then
@@ -236,3 +236,31 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     Fixed: the reported figures (PSRR, CMRR, input range, swing, idle VDDL current)
     are rows with no limit (stretch, printed and gating nothing), as offset_untrimmed
     already was.
+39. **r3_cmc prints "Irb current density is greater than specified by jmax" on
+    rsil units of the core (trim bench logs, extracted core; 504 lines in the 27 C
+    transfer of one tt sample and 398 at -40 C, none at 125 C nor in the search,
+    scratch run before the transfer became one DC sweep).** The lines come in the
+    cold operating points that needed stepping (codes 24 and 28 at 27 C), from the
+    model's own check of its iterates against its default jmax (100 A/um of width in
+    r3_cmc; the kit's cards set none); a schematic operating point at each of the six
+    corners prints none. The kit's rule is another: the process specification
+    (sections Rsil, and Maximum Current Densities) limits rsil current by its
+    contacts, 0.3 mA a contact (11 years at 105 C). Every unit, trim (2 x 4.8 um) and
+    degeneration (2 x 68.8 um), has one row of 6 contacts at each head (counted in
+    the drawn core's GDS). The worst steady current in a unit is the mirror leg's, in
+    every unit whose segment is not shorted: 56.1 uA at ff_cold and ff_wcs_cold
+    (53.4 uA at ss_hot, 54.5 uA at tt; schematic operating points, signoff sim on a
+    scratch deck), 9.4 uA a contact shared evenly, 3.1% of the limit. The largest
+    possible, the whole tail (112 uA at ff_cold) in one leg while slewing, is 18.7 uA
+    a contact (6.2%), and 37% if one contact of six carried it all. No change.
+40. **The settle deck took 11 minutes at sf, 3.0 V, -40 C, against about 2 at the
+    other corners (signoff sim of crossings/crossings.toml, bench settle, corner
+    sf_cold, on the working tree before commit of this item).** The log showed no
+    rejected step: 4022 time points and 8280 iterations for code 0, as at tt, but 358
+    of the 409 s went into factoring the matrix (`rusage all` in a copy of the run's
+    deck). A node with next to no conductance at that corner (an off latch or
+    shifter node) left the solver without a stable pivot, so it searched afresh at
+    every iteration. Fixed with `.options rshunt=1e12` in benches/settle.sp, as the
+    loop bench already had (item 30): 24 s for code 0, with the same iterations and
+    the same settle_ns_code0 (49.331 ns) to the printed digit; KLU gave 25 s as
+    well, but the project keeps one solver for every deck.

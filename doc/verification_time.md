@@ -1,0 +1,70 @@
+# erdel-sense: verification time
+
+CI must end inside 30 minutes on this machine's 8 cores (240 run-minutes), with
+nothing judged less. Before the changes below, the CI run of record (commit b8afd3b)
+took 48 minutes, most of it in the trim bench: 30 mismatch samples of about 7 to 8
+minutes each.
+
+## The trim bench, profiled
+
+One sample (tt, seed 1, sample 10001; `signoff sim signoff/erdel_sense.toml trim`
+on the tree of commit 3a5548e, two samples sharing the machine with other runs), from
+the times of the run's own files:
+
+| step (benches/trim.tcl before the change) | minutes |
+|---|---|
+| 27 C transfer, 32 operating points, each from a cold start with gmin stepping | 1.5 |
+| -40 C transfer, 32 cold operating points | 2.7 |
+| 125 C transfer, 32 cold operating points | 1.2 |
+| the search at 27 C, 7 us of transient with the engine in d_cosim | 2.0 |
+
+The search deck alone, run by hand with `rusage all` on one core (same sample): 136 s,
+9942 time points of which 1584 rejected, 83 s in loading the devices and 41 s in
+factoring the matrix. Its maximum step of 2 ns set a floor of 3500 points over 7 us
+(155 points in every quiet 0.25 us); the rest were near the five comparator
+decisions (300 to 900 points in each 0.25 us that holds a CK edge, where the latch
+regenerates and the trim code steps). Maximum steps of 10, 20 and 50 ns gave 6172,
+6038 and 6031 accepted points and 87 to 88 s, with the same figures to the printed
+digit (off_untrim_mv 0.38366, off_trim_mv -0.47496, code 17, kick_mv 0.08005 to
+0.08006); with no maximum step ngspice takes the print step (0.5 ns) as its bound,
+18528 points and 175 s. Starting the search 0.5 us earlier and releasing TRIM_EN
+0.27 us after DONE (4.5 us, not 6.0 us) cut 1.5 us of quiet time: 5748 points, 89 to
+93 s on a loaded machine. The decisions themselves were left as they are: they are
+what the deck measures.
+
+Changes (commit of this record, benches/trim.tcl, trim_sweep.sp, trim_points.sp,
+code_sweep.spice, trim_sar.sp, trim_sequence.spice):
+- 27 C transfer: one DC sweep of a bench-side code source (benches/code_sweep.spice:
+  V(code) = 0..31 decoded to the five code pins through 1 kOhm), each code starting
+  from the last.
+- -40 and 125 C: operating points at codes 0, 31 and the trimmed code only (the drift
+  and the trimmed offsets need no more), after the search.
+- the search: maximum step 10 ns, RST_N at 0.2 us, TRIM_EN from 1.0 to 4.5 us, the
+  averages over 0.5-0.95 us (code 16) and 5.0-5.5 us (the fused code).
+
+## Before and after, on the same netlists
+
+Both runs on the netlists of commit 3a5548e (a clean worktree, `make`), 5 samples,
+`signoff sim signoff/erdel_sense.toml trim --corner tt --samples 5 --seed 1 -j 5`:
+before with the bench of commit 3a5548e (9.6 min wall, 40.7 CPU-minutes), after with
+the changed bench files copied in (2.8 min wall, 12.3 CPU-minutes). A cell shows one
+figure where both runs printed the same, else before / after.
+
+| sample | code | untrimmed (mV) | trimmed 27 C | -40 C | 125 C | step min | step max | kick (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 10001 | 17 | 0.3837 | 0.5232 | 0.3051 | 0.7708 | 0.8309 | 0.8693 | 0.0806 |
+| 10002 | 17 | 0.8924 | 0.1122 | 0.2536 | 0.1645 | 0.8180 | 0.8321 | 0.0807 |
+| 10003 | 17 | 0.4964 | 0.3925 | 0.2307 | 0.5789 | 0.8343 | 0.8453 | 0.0810 |
+| 10004 | 17 | 0.9238 | 0.1421 | 0.2904 | 0.1501 | 0.7901 | 0.8340 / 0.8337 | 0.0813 / 0.0812 |
+| 10005 | 17 | 0.5820 | 0.2988 | 0.1161 | 0.5151 | 0.8318 / 0.8320 | 0.8421 | 0.0812 |
+
+Codes equal, every offset equal to 0.0001 mV (within the 0.01 mV asked); the
+transfer's steps moved by at most 0.0003 mV (a DC sweep against cold points), the
+kick by 0.0001 mV. The span, LSB, drift and noise figures are equal to the printed
+digit. All five samples trimmed to code 17, so the 27 C and drift figures at the
+trimmed code are the same points before and after.
+
+## The settle deck at sf, 3.0 V, -40 C
+
+11 minutes against about 2 at the other corners: doc/failures.md item 40 (a pivot
+search at every factorisation; `.options rshunt=1e12`, 24 s a code, same figures).
