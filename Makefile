@@ -1,13 +1,4 @@
-# erdel-sense: build and check.
-#   make                  leaf netlists (xschem) and the trim engine for d_cosim
-#   make check            tcltest files, then signoff run on every configuration
-#   make sim BENCH=top CORNER=tt   one bench at one corner, while designing
-#   make crossings        the crossing corners (doc/crossings.md), outside CI
-#   make plots            doc/csa_core_schematic.png and doc/csa_core_layout.png
-#   make curves records   the datasheet's curves and the model's records, from the
-#                         last `make check` (RUN=build/signoff/erdel_sense)
-#   make schematic        every row on the schematic of every leaf (datasheet table)
-#   make offset-split     the offset budget by contributor (doc/offset_budget.md)
+# erdel-sense: build and check
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,6 +6,8 @@ LEAVES := bias_dist csa_core stage2 gain_net cmp_strongarm ls_up ls_dn
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/trim_engine_cosim.so
 RTL := rtl/trim_engine.sv rtl/trim_engine_cosim.sv
+# drawn leaves (layout/NAME.tcl)
+DRAWN := csa_core gain_net stage2 bias_dist
 LAYOUT := build/layout/csa_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= top
@@ -22,7 +15,7 @@ RUN ?= build/signoff/erdel_sense
 RUN_NAME ?=
 CORNER ?= tt
 
-.PHONY: all netlists cosim layout check sim crossings plots curves records schematic offset-split clean
+.PHONY: all netlists cosim layout check sim crossings plots curves records schematic offset-split montecarlo gnuplot clean
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -44,12 +37,13 @@ build/netlist/%.spice: design/xschem/%.sch design/xschem/%.sym scripts/flatten.t
 # csa_core holds two trim legs (trim_leg.sch, typed out by trim_leg.tcl)
 build/netlist/csa_core.spice: design/xschem/trim_leg.sch design/xschem/trim_leg.sym
 
-# the drawn core: layout/csa_core.tcl writes the GDS in Magic, no display
-layout: $(LAYOUT)
-$(LAYOUT): layout/csa_core.tcl
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl </dev/null
-	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+# drawn leaves: layout/NAME.tcl writes NAME.gds in Magic, no display, each in its own folder
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
+	@test -s build/layout/$*/$*.gds || { echo "layout: $*.gds was not written"; exit 1; }
+	mv build/layout/$*/$*.gds $@
 
 cosim: $(COSIM)
 # vlnggen (ngspice's Verilator front end) builds the d_cosim library; it names the
@@ -93,9 +87,14 @@ plots: all
 	rsvg-convert -b white -z 1.2 build/csa_core_schematic.svg -o doc/csa_core_schematic.png
 	klayout -b -r layout/plot.rb -rd gds=$(LAYOUT) -rd out=build/csa_core_layout.png -rd width=1400
 	convert build/csa_core_layout.png -colors 64 doc/csa_core_layout.png
+	for c in gain_net stage2 bias_dist; do \
+	  klayout -b -r layout/plot.rb -rd gds=build/layout/$$c.gds -rd out=build/$${c}_layout.png -rd width=700 && \
+	  convert build/$${c}_layout.png -colors 64 doc/$${c}_layout.png || exit 1; done
 
-# the datasheet's curves and the model's records, from a whole run's folder
-curves:
+# the datasheet's curves (gnuplot) and the model's records, from a whole run's folder
+gnuplot:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
+curves: gnuplot
 	tclsh scripts/curves.tcl $(RUN) doc
 records:
 	tclsh scripts/records.tcl $(RUN) doc/model_records.md "$(RUN_NAME)"
@@ -107,6 +106,22 @@ offset-split: all
 # the rows on the drawn schematics (csa_core's schematic instead of its extraction)
 schematic: all
 	signoff run crossings/schematic.toml --only spec
+
+# the mismatch record, outside CI: the trim bench over 100 further seeds at tt and 30
+# at each of the ss and ff process corners (crossings/montecarlo.toml), then
+# doc/montecarlo.md and its histogram; the seeds are not the sign-off's (1..30)
+MC := build/montecarlo
+MC_JOBS ?= $(shell nproc)
+montecarlo: all gnuplot
+	@rm -rf $(MC) && mkdir -p $(MC)
+	date +%s > $(MC)/start
+	# signoff sim exits non-zero when a part misses a row: the record counts it, so
+	# each set's exit status goes into its log and the next set runs
+	signoff sim crossings/montecarlo.toml trim --corner tt --samples 100 --seed 101 -j $(MC_JOBS) --out $(MC)/tt > $(MC)/tt.log; echo "exit $$?" >> $(MC)/tt.log
+	signoff sim crossings/montecarlo.toml trim --corner mc_ss --samples 30 --seed 102 -j $(MC_JOBS) --out $(MC)/mc_ss > $(MC)/mc_ss.log; echo "exit $$?" >> $(MC)/mc_ss.log
+	signoff sim crossings/montecarlo.toml trim --corner mc_ff --samples 30 --seed 103 -j $(MC_JOBS) --out $(MC)/mc_ff > $(MC)/mc_ff.log; echo "exit $$?" >> $(MC)/mc_ff.log
+	date +%s > $(MC)/end
+	tclsh scripts/montecarlo.tcl $(MC) doc/montecarlo.md doc/montecarlo_hist.png
 
 clean:
 	rm -rf build

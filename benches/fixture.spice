@@ -14,3 +14,8 @@ Rvref vref_src VREF 50
 Cload OUT 0 5p
 .csparam vddl_c = {vddl}
 .csparam vdd_c = {vdd}
+* 1 TOhm from every node to ground (1 pA/V, far below the junctions' own leakage):
+* with nodes that carry next to no conductance at the cold corners (an off latch or
+* shifter node; the comparator's latches with CK high) the solver found no stable
+* pivot and searched afresh at every step (doc/failures.md items 30 and 40)
+.options rshunt=1e12

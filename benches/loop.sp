@@ -1,9 +1,11 @@
 erdel-sense loop: phase margin of the gain-of-5 loop (row phase_margin, R2, R6)
 * loop broken at OUT; Tian: T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2))
 .include $ROOT/design/spice/csa_amp.spice
+.include $ROOT/design/spice/csa_analog.spice
 xbias IBIAS PB AVDD 0 bias_dist
 xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
 xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 csa_amp
+xrt   AP AN OUT 0 csa_routes
 xls4  C4 T4 TB4 VDDL AVDD 0 ls_up
 xls3  C3 T3 TB3 VDDL AVDD 0 ls_up
 xls2  C2 T2 TB2 VDDL AVDD 0 ls_up
@@ -18,14 +20,12 @@ Ii 0 oa 0 AC 0
 .include $ROOT/benches/code_pins.spice
 Vgen gen 0 0.05
 .options method=gear reltol=1e-4
-* 1 TOhm from every node to ground (1 pA/V, far below the junctions' own leakage):
-* with CK high the comparator's latches are bistable behind the switching supply's
-* 250 Ohm, and without it the operating point failed at ff_cold and at ff, wcs,
-* -40 C (doc/failures.md item 30); OUT moves by 0.1 uV
-.options rshunt=1e12
 .control
 set num_threads=1
 set n = 0
+* a failed ac makes no plot, and the lines after it would read the last one:
+* from then on nothing is printed
+set failed = 0
 * six cases: codes 0, 16, 31 with the comparator in reset, then latched
 foreach case 0 16 31 100 116 131
   let lat = floor($case/100)
@@ -36,16 +36,24 @@ foreach case 0 16 31 100 116 131
   alter vi ac = 1
   alter ii ac = 0
   ac dec 40 10k 2g
-  let v1r = v(oa)
-  let i1r = i(vi)
   let nn = $n + 1
   set n = "$&nn"
+  strcmp miss "$curplot" "ac$n"
+  if $miss ne 0
+    set failed = 1
+  end
+  let v1r = v(oa)
+  let i1r = i(vi)
   alter vi ac = 0
   alter ii ac = 1
   ac dec 40 10k 2g
   let t = -1/(1 - 1/(2*({ac$n}.i1r*v(oa) - {ac$n}.v1r*i(vi)) + {ac$n}.v1r + i(vi)))
   let nn = $n + 1
   set n = "$&nn"
+  strcmp miss "$curplot" "ac$n"
+  if $miss ne 0
+    set failed = 1
+  end
   let tdb = vdb(t)
   let tph = 180/pi*cph(t)
 * every measure preset in each case, so a failed one never keeps the last case's value
@@ -57,8 +65,10 @@ foreach case 0 16 31 100 116 131
   meas ac phu find tph when tdb=0 fall=1
   let pm = 180 + phu
   let ugf = fu/1e6
-  echo "pm_deg_case$case = $&pm"
-  echo "ugf_mhz_case$case = $&ugf"
+  if $failed eq 0
+    echo "pm_deg_case$case = $&pm"
+    echo "ugf_mhz_case$case = $&ugf"
+  end
 * gain margin at -180 deg; if the phase never gets there below 2 GHz, the loss
 * at 2 GHz stands as a lower bound
   let gm = -tdb[length(tdb) - 1]
@@ -67,7 +77,9 @@ foreach case 0 16 31 100 116 131
     meas ac gmdb find tdb at=$&f180
     let gm = -gmdb
   end
-  echo "gm_db_case$case = $&gm"
+  if $failed eq 0
+    echo "gm_db_case$case = $&gm"
+  end
 end
 * code 16, comparator in reset, for the datasheet (scripts/curves.tcl)
 setplot ac4
@@ -83,9 +95,13 @@ foreach p ac4 ac6 ac8 ac10 ac12
   let g = (g + {$p}.gm - abs(g - {$p}.gm))/2
 end
 let gbw = u*6
-echo "pm_deg = $&w"
-echo "ugf_mhz = $&u"
-echo "gbw_mhz = $&gbw"
-echo "gm_db = $&g"
+if $failed eq 0
+  echo "pm_deg = $&w"
+  echo "ugf_mhz = $&u"
+  echo "gbw_mhz = $&gbw"
+  echo "gm_db = $&g"
+else
+  echo "loop: an ac analysis failed; no worst figure"
+end
 .endc
 .end

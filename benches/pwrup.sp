@@ -66,6 +66,8 @@ Rf0 f0_src F0 1k
 .csparam t_abort_c = {t_abort}
 .csparam t_end_c = {t_end}
 .options method=gear reltol=1e-4
+* 1 TOhm from every node to ground, as in benches/fixture.spice
+.options rshunt=1e12
 .control
 set num_threads=1
 save v(out) v(gen) v(avdd) v(vddl) i(vavdd) i(vvddl) v(trim_en) v(tclk) v(rst_n) v(ckl) v(xdut.ck)

@@ -8,10 +8,6 @@ xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/code_pins.spice
 Vgen gen 0 PWL(0 0.02 2u 0.02 2.002u 0.08 3u 0.08 3.002u 0.02)
 .options method=gear reltol=1e-4
-* 1 TOhm from every node to ground: at sf, 3.0 V, -40 C a node with next to no
-* conductance made every factorisation pivot afresh (11 minutes for the three
-* codes, 24 s for one with it; the figures agree to the printed digit)
-.options rshunt=1e12
 .control
 set num_threads=1
 * one transient per code; each lands in its own plot (tran1, tran2, tran3)

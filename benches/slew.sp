@@ -4,15 +4,15 @@ erdel-sense slew: output slew rate, 0 -> 200 mV sense step (stretch row slew)
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 PWL(0 0 2u 0 2.002u 0.2 3u 0.2 3.002u 0)
+Vgen gen 0 PWL(0 0 0.5u 0 0.502u 0.2 1.5u 0.2 1.502u 0)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.2n 3.6u 0 0.5n
-meas tran tr20 when v(out)=0.6 rise=1 from=2u
-meas tran tr80 when v(out)=1.2 rise=1 from=2u
-meas tran tf80 when v(out)=1.2 fall=1 from=3u
-meas tran tf20 when v(out)=0.6 fall=1 from=3u
+tran 0.2n 2.1u 0 0.5n
+meas tran tr20 when v(out)=0.6 rise=1 from=0.5u
+meas tran tr80 when v(out)=1.2 rise=1 from=0.5u
+meas tran tf80 when v(out)=1.2 fall=1 from=1.5u
+meas tran tf20 when v(out)=0.6 fall=1 from=1.5u
 let sr = 0.6/(tr80 - tr20)/1e6
 let sf = 0.6/(tf20 - tf80)/1e6
 let slew_vus = (sr + sf - abs(sr - sf))/2

@@ -4,33 +4,34 @@ erdel-sense top: the whole circuit, trimmed, then reproducing the 1 MHz sense ra
 .include $ROOT/design/spice/trim_engine_x.spice
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/fixture.spice
-.param t_rst = 0.5u t_on = 1.5u t_off = 6.0u
+* RST_N at 0.2 us; the search from 1.0 us ends by 4.3 us (DONE), TRIM_EN falls at 4.5 us
+.param t_rst = 0.2u t_on = 1.0u t_off = 4.5u
 .include $ROOT/benches/trim_sequence.spice
 .model trim_engine_cosim_model d_cosim(simulation="$ROOT/build/cosim/trim_engine_cosim.so" delay=0.3n)
-Vgen gen 0 PWL(0 0 7u 0 7.002u 0.02 7.4u 0.08 7.402u 0
-+ 8u 0 8.002u 0.02 8.4u 0.08 8.402u 0
-+ 9u 0 9.002u 0.02 9.4u 0.08 9.402u 0)
+Vgen gen 0 PWL(0 0 5.5u 0 5.502u 0.02 5.9u 0.08 5.902u 0
++ 6.5u 0 6.502u 0.02 6.9u 0.08 6.902u 0
++ 7.5u 0 7.502u 0.02 7.9u 0.08 7.902u 0)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(vref) v(gen) v(done) v(trim_en) v(ckl) v(dec) v(xdut.ck) v(xdut.dp) v(xdut.dn) v(xdut.xcmp.lop) v(xdut.xcmp.lon) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 0.5n 9.45u 0 1n
+tran 0.5n 7.95u 0 1n
 * the search completed: DONE high before TRIM_EN falls
-meas tran vdone find v(done) at=5.95u
+meas tran vdone find v(done) at=4.45u
 let trim_done = vdone gt 0.5*vddl_c
 echo "trim_done = $&trim_done"
-* the fused code, applied after TRIM_EN fell (bits read at 6.8 us)
-meas tran vc4 find v(c4) at=6.8u
-meas tran vc3 find v(c3) at=6.8u
-meas tran vc2 find v(c2) at=6.8u
-meas tran vc1 find v(c1) at=6.8u
-meas tran vc0 find v(c0) at=6.8u
+* the fused code, applied after TRIM_EN fell (bits read at 5.3 us)
+meas tran vc4 find v(c4) at=5.3u
+meas tran vc3 find v(c3) at=5.3u
+meas tran vc2 find v(c2) at=5.3u
+meas tran vc1 find v(c1) at=5.3u
+meas tran vc0 find v(c0) at=5.3u
 let code = 16*(vc4 gt 0.5*vddl_c) + 8*(vc3 gt 0.5*vddl_c) + 4*(vc2 gt 0.5*vddl_c) + 2*(vc1 gt 0.5*vddl_c) + (vc0 gt 0.5*vddl_c)
 echo "code_applied = $&code"
 * the fifth comparator clock decides bit 0
 let half = 0.5*vddl_c
-meas tran t_ckl when v(ckl)=$&half rise=5 from=1.5u
-meas tran t_ck when v(xdut.ck)=1.65 rise=5 from=1.5u
+meas tran t_ckl when v(ckl)=$&half rise=5 from=1.0u
+meas tran t_ck when v(xdut.ck)=1.65 rise=5 from=1.0u
 let pre = t_ckl - 1n
 let post = t_ckl + 100n
 let dv = v(out) - v(vref)

@@ -1,9 +1,11 @@
 erdel-sense model blocks: the real-number model's parameters at one corner
 .include $ROOT/design/spice/csa_amp.spice
+.include $ROOT/design/spice/csa_analog.spice
 * amplifier, loop broken at OUT (probe Vi, Ii as in benches/loop.sp)
 xbias IBIAS PB AVDD 0 bias_dist
 xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
 xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 csa_amp
+xrt   AP AN OUT 0 csa_routes
 xls4  C4 T4 TB4 VDDL AVDD 0 ls_up
 xls3  C3 T3 TB3 VDDL AVDD 0 ls_up
 xls2  C2 T2 TB2 VDDL AVDD 0 ls_up
@@ -23,7 +25,6 @@ xnetf 0 0 0 outf apf anf 0 gain_net
 Vanf anf 0 0
 Voutf outf 0 0 AC 1
 .options method=gear reltol=1e-4
-.options rshunt=1e12
 .control
 set num_threads=1
 * gain and output swing: DC transfer

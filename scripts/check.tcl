@@ -30,11 +30,14 @@ foreach c [lsort [glob -nocomplain signoff/*.toml]] {
     lappend configs $c
 }
 if {![llength $configs]} { puts "check: no configuration in signoff/"; incr failed }
+set t_all [clock seconds]
 foreach c $configs {
     puts "== signoff run $c"
     file mkdir build
     set log [file join build check_[file rootname [file tail $c]].log]
+    set t0 [clock seconds]
     set rc [catch {exec signoff run $c |& tee $log >@stdout} msg]
+    puts [format "check: %s: wall time %.1f min" $c [expr {([clock seconds] - $t0) / 60.0}]]
     set verdict ""
     if {[file exists $log]} {
         set fh [open $log]; set txt [read $fh]; close $fh
@@ -50,6 +53,7 @@ foreach c $configs {
     }
 }
 
+puts [format "check: signoff runs, wall time %.1f min in all" [expr {([clock seconds] - $t_all) / 60.0}]]
 puts "== signoff/pending (not yet met or not yet built)"
 if {[file exists signoff/pending]} {
     set fh [open signoff/pending]; puts [read $fh]; close $fh

@@ -1,10 +1,7 @@
-* csa_amp: the two-stage op-amp of erdel-sense (schematic level above the leaves).
-* Stage 1: csa_core, PMOS pair with the trimmed, rsil-degenerated NMOS mirror load (OUT1).
-* Stage 2: stage2, NMOS common source with PMOS load from PB, Miller Cc + Rz.
-* INP is the non-inverting input: raising INP raises OUT. T[4:0]/TB[4:0] carry the
-* trim code c and its complement at AVDD level; a higher code lowers OUT.
-* The leaves' netlists (csa_core, stage2) are included by the decks that use this file.
+* csa_amp: the two-stage op-amp, csa_core and stage2
 .subckt csa_amp INP INN OUT PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD VSS
 Xcore INP INN OUT1 PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD VSS csa_core
 Xst2  OUT1 OUT PB AVDD VSS stage2
+* OUT1 route, core to stage2 (estimate until the macro is assembled)
+XCW1  OUT1 VSS cparasitic C=10f
 .ends csa_amp

@@ -19,7 +19,6 @@ N 300 50 480 50 {lab=AP}
 N 480 50 660 50 {lab=AP}
 N 660 50 820 50 {lab=AP}
 N 480 50 480 230 {lab=AP}
-N 660 50 660 230 {lab=AP}
 N 300 130 300 150 {lab=P1}
 N 300 210 300 230 {lab=P2}
 N 300 290 300 310 {lab=P3}
@@ -28,7 +27,6 @@ N 300 450 300 480 {lab=VREF}
 N 40 480 300 480 {lab=VREF}
 N 300 480 480 480 {lab=VREF}
 N 480 290 480 480 {lab=VREF}
-N 660 290 660 320 {lab=VSS}
 N 40 580 300 580 {lab=SNSN}
 N 300 580 300 610 {lab=SNSN}
 N 300 670 300 690 {lab=AN}
@@ -37,7 +35,6 @@ N 300 690 480 690 {lab=AN}
 N 480 690 660 690 {lab=AN}
 N 660 690 820 690 {lab=AN}
 N 480 690 480 870 {lab=AN}
-N 660 690 660 870 {lab=AN}
 N 300 770 300 790 {lab=N1}
 N 300 850 300 870 {lab=N2}
 N 300 930 300 950 {lab=N3}
@@ -46,8 +43,8 @@ N 300 1090 300 1120 {lab=OUT}
 N 40 1120 300 1120 {lab=OUT}
 N 300 1120 480 1120 {lab=OUT}
 N 480 930 480 1120 {lab=OUT}
-N 660 930 660 1200 {lab=VSS}
-N 40 1200 660 1200 {lab=VSS}
+N 40 1200 160 1200 {lab=VSS}
+T {VSS: the rppd units' bodies} 180 1190 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -60 0 0 {name=p1 lab=SNSP}
 C {devices/ipin.sym} 40 580 0 0 {name=p2 lab=SNSN}
 C {devices/ipin.sym} 40 480 0 0 {name=p3 lab=VREF}
@@ -59,7 +56,6 @@ C {devices/lab_pin.sym} 300 140 0 0 {name=l1 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l2 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l3 sig_type=std_logic lab=P3}
 C {devices/lab_pin.sym} 300 380 0 0 {name=l4 sig_type=std_logic lab=P4}
-C {devices/lab_pin.sym} 660 320 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 780 0 0 {name=l6 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 300 860 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 300 940 0 0 {name=l8 sig_type=std_logic lab=N3}
@@ -87,7 +83,3 @@ a lead that holds ss_hot and ff_hot
 with one cmim (x1.1 wcs, x0.9 bcs)} 500 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 900 0 0 {name=CFN model=cap_cmim w=14u l=14u m=1 spiceprefix=X text_size_5=0}
 T {Cf, same as CFP} 500 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 260 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-T {wire load estimate} 750 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 900 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-T {wire load estimate} 750 880 0 0 0.2 0.2 {}

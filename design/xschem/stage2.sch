@@ -19,7 +19,6 @@ N 360 0 360 30 {lab=OUT}
 N 360 30 360 230 {lab=OUT}
 N 360 0 800 0 {lab=OUT}
 N 800 0 960 0 {lab=OUT}
-N 800 0 800 70 {lab=OUT}
 N 360 30 200 30 {lab=OUT}
 N 200 30 200 60 {lab=OUT}
 N 200 120 200 150 {lab=Z}
@@ -28,9 +27,7 @@ N 40 260 200 260 {lab=IN}
 N 200 260 320 260 {lab=IN}
 N 360 260 360 290 {lab=VSS}
 N 360 290 360 360 {lab=VSS}
-N 800 130 800 360 {lab=VSS}
 N 40 360 360 360 {lab=VSS}
-N 360 360 800 360 {lab=VSS}
 C {devices/ipin.sym} 40 260 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} 960 0 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} 40 -100 0 0 {name=p3 lab=PB}
@@ -46,9 +43,7 @@ pull-up 140 V/us into 5.6 pF} 490 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 180 2 1 {name=RZ w=1u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 T {Rz 1.6 kOhm, above (1 + C_L/Cc)/gm2:
 the zero leads, damps the step at ff_hot} 170 165 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 90 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X text_size_5=0}
+C {sg13g2_pr/cap_cmim.sym} 200 90 2 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X text_size_5=0}
 T {Miller Cc 0.94 pF: GBW = gm1/(2 pi Cc),
-crossover 15-25 MHz at beta 1/6} 170 65 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-T {wire load: OUT route
-to the comparator} 890 80 0 0 0.2 0.2 {}
+crossover 15-25 MHz at beta 1/6;
+bottom plate on OUT, the driven node} 170 65 0 1 0.2 0.2 {}

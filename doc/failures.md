@@ -255,7 +255,8 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     a contact (6.2%), and 37% if one contact of six carried it all. No change.
 40. **The settle deck took 11 minutes at sf, 3.0 V, -40 C, against about 2 at the
     other corners (signoff sim of crossings/crossings.toml, bench settle, corner
-    sf_cold, on the working tree before commit of this item).** The log showed no
+    sf_cold, in the working tree on commit 3a5548e, the leaves other than csa_core
+    still schematics).** The log showed no
     rejected step: 4022 time points and 8280 iterations for code 0, as at tt, but 358
     of the 409 s went into factoring the matrix (`rusage all` in a copy of the run's
     deck). A node with next to no conductance at that corner (an off latch or
@@ -264,3 +265,17 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     loop bench already had (item 30): 24 s for code 0, with the same iterations and
     the same settle_ns_code0 (49.331 ns) to the printed digit; KLU gave 25 s as
     well, but the project keeps one solver for every deck.
+41. **With the amplifier's leaves drawn, the loop bench's operating point for code 0
+    with the comparator latched needs ngspice's transient fallback at ss_cold and
+    ff_wcs_cold (signoff's note "an operating point converged only by ngspice's
+    transient fallback"; signoff run on the working tree after commit 28e5d90; the
+    same bench on the schematic leaves of commit 3a5548e converges at ss_cold).**
+    With CK high the comparator's two latches are bistable, and gmin and source
+    stepping fail for that one case; the fallback's state gives pm_deg_case100 equal
+    to the reset case's within 0.0005 deg at both corners (83.6214 against 83.6213,
+    82.7059 against 82.7056), the other latched cases converge. Three attempts, none
+    kept (scratch copies of the deck at both corners): a .nodeset of both latches one
+    way (ss_cold still falls back, ff_wcs_cold clean), the other way or following the
+    code's sign (ss_cold clean, ff_wcs_cold falls back once), itl1 = 400 or 100 gmin
+    and source steps (no better, slower). Standing: the note stays, and the row's
+    worst figure is the reset cases' anyway; not mended.

@@ -30,10 +30,13 @@ digit (off_untrim_mv 0.38366, off_trim_mv -0.47496, code 17, kick_mv 0.08005 to
 18528 points and 175 s. Starting the search 0.5 us earlier and releasing TRIM_EN
 0.27 us after DONE (4.5 us, not 6.0 us) cut 1.5 us of quiet time: 5748 points, 89 to
 93 s on a loaded machine. The decisions themselves were left as they are: they are
-what the deck measures.
+what the deck measures. Last, 1 TOhm from every node to ground (`.options
+rshunt=1e12`, now in benches/fixture.spice for every deck, as in the loop bench
+before): the matrix factorisation fell from 40 to 9.5 s and the deck took 72 s, the
+offsets moving by 0.00005 mV.
 
-Changes (commit of this record, benches/trim.tcl, trim_sweep.sp, trim_points.sp,
-code_sweep.spice, trim_sar.sp, trim_sequence.spice):
+Changes (commit 28e5d90 and the commit after it: benches/trim.tcl, trim_sweep.sp,
+trim_points.sp, code_sweep.spice, trim_sar.sp, trim_sequence.spice, fixture.spice):
 - 27 C transfer: one DC sweep of a bench-side code source (benches/code_sweep.spice:
   V(code) = 0..31 decoded to the five code pins through 1 kOhm), each code starting
   from the last.
@@ -41,28 +44,30 @@ code_sweep.spice, trim_sar.sp, trim_sequence.spice):
   and the trimmed offsets need no more), after the search.
 - the search: maximum step 10 ns, RST_N at 0.2 us, TRIM_EN from 1.0 to 4.5 us, the
   averages over 0.5-0.95 us (code 16) and 5.0-5.5 us (the fused code).
+- rshunt 1 TOhm in every deck.
 
 ## Before and after, on the same netlists
 
 Both runs on the netlists of commit 3a5548e (a clean worktree, `make`), 5 samples,
 `signoff sim signoff/erdel_sense.toml trim --corner tt --samples 5 --seed 1 -j 5`:
 before with the bench of commit 3a5548e (9.6 min wall, 40.7 CPU-minutes), after with
-the changed bench files copied in (2.8 min wall, 12.3 CPU-minutes). A cell shows one
-figure where both runs printed the same, else before / after.
+the changed bench files and fixture copied in (1.6 min wall, 7.1 CPU-minutes). A cell
+shows one figure where both runs printed the same, else before / after.
 
 | sample | code | untrimmed (mV) | trimmed 27 C | -40 C | 125 C | step min | step max | kick (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 10001 | 17 | 0.3837 | 0.5232 | 0.3051 | 0.7708 | 0.8309 | 0.8693 | 0.0806 |
-| 10002 | 17 | 0.8924 | 0.1122 | 0.2536 | 0.1645 | 0.8180 | 0.8321 | 0.0807 |
-| 10003 | 17 | 0.4964 | 0.3925 | 0.2307 | 0.5789 | 0.8343 | 0.8453 | 0.0810 |
-| 10004 | 17 | 0.9238 | 0.1421 | 0.2904 | 0.1501 | 0.7901 | 0.8340 / 0.8337 | 0.0813 / 0.0812 |
-| 10005 | 17 | 0.5820 | 0.2988 | 0.1161 | 0.5151 | 0.8318 / 0.8320 | 0.8421 | 0.0812 |
+| 10001 | 17 | 0.3837 / 0.3836 | 0.5232 / 0.5233 | 0.3051 / 0.3052 | 0.7708 | 0.8309 | 0.8693 | 0.0806 |
+| 10002 | 17 | 0.8924 / 0.8923 | 0.1122 / 0.1121 | 0.2536 | 0.1645 / 0.1646 | 0.8180 | 0.8321 | 0.0807 |
+| 10003 | 17 | 0.4964 / 0.4963 | 0.3925 | 0.2307 / 0.2308 | 0.5789 / 0.5790 | 0.8343 | 0.8453 | 0.0810 |
+| 10004 | 17 | 0.9238 | 0.1421 | 0.2904 | 0.1501 / 0.1502 | 0.7901 | 0.8340 / 0.8337 | 0.0813 / 0.0812 |
+| 10005 | 17 | 0.5820 / 0.5819 | 0.2988 | 0.1161 / 0.1162 | 0.5151 | 0.8318 / 0.8320 | 0.8421 | 0.0812 |
 
-Codes equal, every offset equal to 0.0001 mV (within the 0.01 mV asked); the
-transfer's steps moved by at most 0.0003 mV (a DC sweep against cold points), the
-kick by 0.0001 mV. The span, LSB, drift and noise figures are equal to the printed
-digit. All five samples trimmed to code 17, so the 27 C and drift figures at the
-trimmed code are the same points before and after.
+Codes equal; every offset within 0.0001 mV (0.01 mV asked); the transfer's steps
+moved by at most 0.0003 mV (a DC sweep against cold points), the span by 0.001 mV,
+the drift by 0.0001, the kick by 0.0001 mV, the LSB and noise not at all. An
+intermediate run without the rshunt (2.8 min wall, 12.3 CPU-minutes) gave the
+offsets to the printed digit. All five samples trimmed to code 17, so the figures at
+the trimmed code are the same points before and after.
 
 ## The settle deck at sf, 3.0 V, -40 C
 
