@@ -1,7 +1,8 @@
 # runtime.tcl: run-minutes of whole signoff runs, bench by bench, from the runs' own files
 #   tclsh scripts/runtime.tcl RUN_FOLDER ...   (build/signoff/NAME after `make check`)
 # a run's minutes: its folder's last write less the start of its command (*.cmd);
-# the checks' seconds (drc, lvs, faults, ...) from report.json
+# the planted faults' reruns likewise; the checks' seconds (drc, lvs, faults, ...)
+# from report.json
 
 package require json
 
@@ -56,6 +57,14 @@ foreach run $argv {
         lassign $v n sum top
         puts [format "| %s | bench %s | %d | %.1f | %.1f | |" $name $b $n $sum $top]
         set sub [expr {$sub + $sum}]
+    }
+    # each planted fault reruns its row's bench in RUN/faults/NAME/run
+    foreach f [lsort [glob -nocomplain -type d -directory [file join $run faults] *]] {
+        dict for {b v} [benches [file join $f run]] {
+            lassign $v n sum top
+            puts [format "| %s | fault %s: bench %s | %d | %.1f | %.1f | |" $name [file tail $f] $b $n $sum $top]
+            set sub [expr {$sub + $sum}]
+        }
     }
     # the checks' own times are wall times; spec holds the benches above
     dict for {c s} $secs {

@@ -17,18 +17,26 @@ proc mkrun {dir} {
             file mtime [file join $d $f] $at
         }
     }
+    # a planted fault's rerun of b2, 1 min
+    set d [file join $dir faults f1 run spec b2 tt]
+    file mkdir $d
+    foreach {f at} [list run.log.cmd $t run.log [expr {$t + 60}]] {
+        set fh [open [file join $d $f] w]; close $fh
+        file mtime [file join $d $f] $at
+    }
     set fh [open [file join $dir report.json] w]
     puts $fh {{"name": "demo", "verdict": "PASS", "checks": {"spec": {"seconds": 300.0}, "drc": {"seconds": 90.0}, "lock": {"seconds": 0.0}}}}
     close $fh
 }
 mkrun [file join $work run]
 
-test runtime-1.0 {sums each bench's runs and names the longest} -body {
+test runtime-1.0 {sums each bench's runs, the faults' reruns too, and names the longest} -body {
     set out [exec tclsh $script [file join $work run]]
     list [regexp {\| demo \| bench b1 \| 2 \| 6\.0 \| 4\.0 \| \|} $out] \
          [regexp {\| demo \| bench b2 \| 1 \| 0\.5 \| 0\.5 \| \|} $out] \
-         [regexp {\| demo \| benches in all \| \| 6\.5 \|} $out]
-} -result {1 1 1}
+         [regexp {\| demo \| fault f1: bench b2 \| 1 \| 1\.0 \| 1\.0 \| \|} $out] \
+         [regexp {\| demo \| benches in all \| \| 7\.5 \|} $out]
+} -result {1 1 1 1}
 
 test runtime-1.1 {checks give their wall time; a check under a second is left out} -body {
     set out [exec tclsh $script [file join $work run]]
