@@ -109,14 +109,14 @@ schematic: all
 
 # the mismatch record, outside CI: the trim bench over 100 further seeds at tt and 30
 # at each of the ss and ff process corners (crossings/montecarlo.toml), then
-# doc/montecarlo.md and its histogram; the seeds are not the sign-off's (1..30)
+# doc/montecarlo.md and its histogram; the seeds are not the sign-off's (1..30).
+# signoff sim exits non-zero when a part misses a row: the record counts it, so each
+# set's exit status goes into its log and the next set runs
 MC := build/montecarlo
 MC_JOBS ?= $(shell nproc)
 montecarlo: all gnuplot
 	@rm -rf $(MC) && mkdir -p $(MC)
 	date +%s > $(MC)/start
-	# signoff sim exits non-zero when a part misses a row: the record counts it, so
-	# each set's exit status goes into its log and the next set runs
 	signoff sim crossings/montecarlo.toml trim --corner tt --samples 100 --seed 101 -j $(MC_JOBS) --out $(MC)/tt > $(MC)/tt.log; echo "exit $$?" >> $(MC)/tt.log
 	signoff sim crossings/montecarlo.toml trim --corner mc_ss --samples 30 --seed 102 -j $(MC_JOBS) --out $(MC)/mc_ss > $(MC)/mc_ss.log; echo "exit $$?" >> $(MC)/mc_ss.log
 	signoff sim crossings/montecarlo.toml trim --corner mc_ff --samples 30 --seed 103 -j $(MC_JOBS) --out $(MC)/mc_ff > $(MC)/mc_ff.log; echo "exit $$?" >> $(MC)/mc_ff.log

@@ -143,8 +143,8 @@ transistors' settling, worst of codes 0, 16 and 31: `make check` on commit $comm
 # figures beyond the rows: char bench per corner, idle VDDL current at tt
 proc char_table {run} {
     global corners
-    set keys {psrr_100k_db psrr_1m_db cmrr_100k_db cmrr_1m_db vin_min_mv vin_max_mv vout_min_v vout_max_v}
-    set out [list "| corner | PSRR 100 kHz (dB) | PSRR 1 MHz (dB) | CMRR 100 kHz (dB) | CMRR 1 MHz (dB) | input min (mV) | input max (mV) | OUT min (V) | OUT max (V) |" "|---|---|---|---|---|---|---|---|---|"]
+    set keys {noise_100k_nv noise_1m_nv noise_rms_uv psrr_100k_db psrr_1m_db cmrr_100k_db cmrr_1m_db vin_min_mv vin_max_mv vout_min_v vout_max_v}
+    set out [list "| corner | noise 100 kHz (nV/rtHz) | noise 1 MHz (nV/rtHz) | noise 10 Hz-10 MHz (uV rms) | PSRR 100 kHz (dB) | PSRR 1 MHz (dB) | CMRR 100 kHz (dB) | CMRR 1 MHz (dB) | input min (mV) | input max (mV) | OUT min (V) | OUT max (V) |" "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach c $corners {
         set t [slurp [file join $run spec char $c run.log]]
         set l "| $c"
@@ -157,6 +157,7 @@ proc char_table {run} {
     set t [slurp [file join $run spec supply tt run.log]]
     if {![regexp -line {^ivddl_ua = (\S+)$} $t - iv]} { puts stderr "tables: no ivddl_ua in the supply bench"; exit 1 }
     lappend out "" "Idle VDDL current at tt (supply bench, trim idle, engine's outputs static; the engine's own cells are not in this run): [fmt $iv] uA."
+    lappend out "" "Noise: input-referred, an estimate from .noise (ngspice has no periodic noise analysis; the comparator is held in reset), the bench's 50 Ohm sources' own noise included."
     lappend out "" "Input range: where the incremental gain stays within 1% of its value at 50 mV (SNSP swept, SNSN at 0 V); OUT min and max are OUT at those ends."
     return [join $out \n]
 }
