@@ -39,7 +39,7 @@ build/netlist/csa_core.spice: design/xschem/trim_leg.sch design/xschem/trim_leg.
 
 # drawn leaves: layout/NAME.tcl writes NAME.gds in Magic, no display, each in its own folder
 layout: $(DRAWN:%=build/layout/%.gds)
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: $*.gds was not written"; exit 1; }

@@ -1,47 +1,7 @@
 # bias_dist: nmos diode and mirror (A B B A, dummies), pmos diode with dummies, pb cap.
 # units um, y up; run from build/layout/bias_dist: writes bias_dist.gds and quits.
 
-proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
-proc bx {x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \
-        [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-}
-proc r {layer x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; paint $layer}
-proc via {n x1 y1 x2 y2} {
-    bx $x1 $y1 $x2 $y2
-    paint via$n
-    bx [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-    paint m$n
-    paint m[expr {$n+1}]
-}
-proc tie {kind x1 y1 x2 y2} {
-    r hv${kind}sc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
-    r hv${kind}sd $x1 $y1 $x2 $y2
-    r m1 $x1 $y1 $x2 $y2
-}
-proc pin {name layer x1 y1 x2 y2} {
-    bx $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-# place a generated cell with its origin at x y
-proc place {cell x y} {
-    global bb
-    lassign $bb($cell) lx ly ux uy
-    bx [expr {$x+$lx}] [expr {$y+$ly}] [expr {$x+$ux}] [expr {$y+$uy}]
-    getcell $cell
-    select clear
-}
-proc gen {dev args} {
-    global bb
-    set c [magic::gencell_makecell sg13g2::$dev {*}$args]
-    load $c
-    select top cell
-    set bb($c) [box values]
-    return $c
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 units microns
 drc off

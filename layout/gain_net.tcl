@@ -5,48 +5,12 @@
 # P side mirrored about the row's centre, so both ratios hold against a gradient.
 # run from build/layout/gain_net: writes gain_net.gds and quits.
 
-proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
-proc bx {x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \
-        [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-}
-proc r {layer x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; paint $layer}
-# via level n (1: m1-m2 .. 4: m4-m5) with 0.06 metal overlap
-proc via {n x1 y1 x2 y2} {
-    bx $x1 $y1 $x2 $y2
-    paint via$n
-    bx [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-    paint m$n
-    paint m[expr {$n+1}]
-}
-proc stack {n1 n2 x1 y1 x2 y2} {for {set n $n1} {$n <= $n2} {incr n} {via $n $x1 $y1 $x2 $y2}}
+source [file join [file dirname [info script]] draw.tcl]
 # substrate tie (diffusion, contacts, metal1)
-proc tie {x1 y1 x2 y2} {
+proc ptie {x1 y1 x2 y2} {
     r psc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
     r psd $x1 $y1 $x2 $y2
     r m1 $x1 $y1 $x2 $y2
-}
-proc pin {name layer x1 y1 x2 y2} {
-    bx $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-proc place {cell x y} {
-    global bb
-    lassign $bb($cell) lx ly ux uy
-    bx [expr {$x+$lx}] [expr {$y+$ly}] [expr {$x+$ux}] [expr {$y+$uy}]
-    getcell $cell
-    select clear
-}
-proc gen {dev args} {
-    global bb
-    set c [magic::gencell_makecell sg13g2::$dev {*}$args]
-    load $c
-    select top cell
-    set bb($c) [box values]
-    return $c
 }
 
 units microns
@@ -116,10 +80,10 @@ foreach i {5 11} {drop $i {*}$bc}
 # substrate tie ring, dummies' heads on it
 set tl [expr {[ux 0]-2.3}]
 set tr [expr {[ux 13]+2.3}]
-tie $tl 20.4 $tr 21.2
-tie $tl -21.2 $tr -20.4
-tie $tl -21.2 [expr {$tl+0.8}] 21.2
-tie [expr {$tr-0.8}] -21.2 $tr 21.2
+ptie $tl 20.4 $tr 21.2
+ptie $tl -21.2 $tr -20.4
+ptie $tl -21.2 [expr {$tl+0.8}] 21.2
+ptie [expr {$tr-0.8}] -21.2 $tr 21.2
 foreach i {0 13} {
     r m1 [expr {[ux $i]-0.98}] [expr {$yh-0.2}] [expr {[ux $i]+0.98}] 20.6
     r m1 [expr {[ux $i]-0.98}] -20.6 [expr {[ux $i]+0.98}] [expr {-$yh+0.2}]

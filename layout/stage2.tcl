@@ -1,52 +1,11 @@
 # stage2 layout: nmos common source, pmos load, Miller Cc with Rz (um, y up)
 
-proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
-proc bx {x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \
-        [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-}
-proc r {layer x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; paint $layer}
-proc via {n x1 y1 x2 y2} {
-    bx $x1 $y1 $x2 $y2
-    paint via$n
-    bx [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-    paint m$n
-    paint m[expr {$n+1}]
-}
-proc stack {n1 n2 x1 y1 x2 y2} {for {set n $n1} {$n <= $n2} {incr n} {via $n $x1 $y1 $x2 $y2}}
-proc tie {kind x1 y1 x2 y2} {
-    r hv${kind}sc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
-    r hv${kind}sd $x1 $y1 $x2 $y2
-    r m1 $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] draw.tcl]
 proc ring {kind x1 y1 x2 y2} {
     tie $kind $x1 $y1 $x2 [expr {$y1+1.0}]
     tie $kind $x1 [expr {$y2-1.0}] $x2 $y2
     tie $kind $x1 $y1 [expr {$x1+1.0}] $y2
     tie $kind [expr {$x2-1.0}] $y1 $x2 $y2
-}
-proc pin {name layer x1 y1 x2 y2} {
-    bx $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-# place a generated cell with its origin at x y
-proc place {cell x y} {
-    global bb
-    lassign $bb($cell) lx ly ux uy
-    bx [expr {$x+$lx}] [expr {$y+$ly}] [expr {$x+$ux}] [expr {$y+$uy}]
-    getcell $cell
-    select clear
-}
-proc gen {dev args} {
-    global bb
-    set c [magic::gencell_makecell sg13g2::$dev {*}$args]
-    load $c
-    select top cell
-    set bb($c) [box values]
-    return $c
 }
 
 units microns
