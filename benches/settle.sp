@@ -6,7 +6,7 @@ erdel-sense settle: 1% settling of OUT after a 20 -> 80 mV sense step (row settl
 xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 PWL(0 0.02 2u 0.02 2.002u 0.08 3u 0.08 3.002u 0.02)
+Vgen gen 0 PWL(0 0.02 0.5u 0.02 0.502u 0.08 1.5u 0.08 1.502u 0.02)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -14,24 +14,24 @@ set num_threads=1
 foreach code 0 16 31
   alterparam code = $code
   reset
-  tran 0.5n 4u 0 1n
-  meas tran vfin_r avg v(out) from=2.9u to=3.0u
-  meas tran vfin_f avg v(out) from=3.9u to=4.0u
-  meas tran vmax_r max v(out) from=2u to=3u
+  tran 0.5n 2.5u 0 1n
+  meas tran vfin_r avg v(out) from=1.4u to=1.5u
+  meas tran vfin_f avg v(out) from=2.4u to=2.5u
+  meas tran vmax_r max v(out) from=0.5u to=1.5u
   let os_r = (vmax_r - vfin_r)/0.3*100
   let hi_r = vfin_r + 3m
   let lo_r = vfin_r - 3m
   let hi_f = vfin_f + 3m
   let lo_f = vfin_f - 3m
 * a band never crossed counts as no exit: the start of the step
-  let t_hi_r = 2u
-  let t_lo_f = 3u
-  meas tran t_lo_r when v(out)=$&lo_r from=2u to=3u cross=last
-  meas tran t_hi_r when v(out)=$&hi_r from=2u to=3u cross=last
-  meas tran t_hi_f when v(out)=$&hi_f from=3u to=4u cross=last
-  meas tran t_lo_f when v(out)=$&lo_f from=3u to=4u cross=last
-  let s_r = ((t_lo_r + t_hi_r + abs(t_lo_r - t_hi_r))/2 - 2u)*1e9
-  let s_f = ((t_lo_f + t_hi_f + abs(t_lo_f - t_hi_f))/2 - 3u)*1e9
+  let t_hi_r = 0.5u
+  let t_lo_f = 1.5u
+  meas tran t_lo_r when v(out)=$&lo_r from=0.5u to=1.5u cross=last
+  meas tran t_hi_r when v(out)=$&hi_r from=0.5u to=1.5u cross=last
+  meas tran t_hi_f when v(out)=$&hi_f from=1.5u to=2.5u cross=last
+  meas tran t_lo_f when v(out)=$&lo_f from=1.5u to=2.5u cross=last
+  let s_r = ((t_lo_r + t_hi_r + abs(t_lo_r - t_hi_r))/2 - 0.5u)*1e9
+  let s_f = ((t_lo_f + t_hi_f + abs(t_lo_f - t_hi_f))/2 - 1.5u)*1e9
   echo "settle_ns_code$code = $&s_r"
   echo "settle_fall_ns_code$code = $&s_f"
   echo "overshoot_pct_code$code = $&os_r"

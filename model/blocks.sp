@@ -19,7 +19,7 @@ Ii 0 oa 0 AC 0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
 * 50 mV for the operating point; 50 -> 250 mV and back for the slew
-Vgen gen 0 PWL(0 0.05 1u 0.05 1.002u 0.25 2u 0.25 2.002u 0.05)
+Vgen gen 0 PWL(0 0.05 0.3u 0.05 0.302u 0.25 1.3u 0.25 1.302u 0.05)
 * feedback network alone: AN held at 0 V, OUT driven
 xnetf 0 0 0 outf apf anf 0 gain_net
 Vanf anf 0 0
@@ -87,10 +87,10 @@ end
 * slew: 1 V up and down at OUT, code 16
 alterparam code = 16
 reset
-tran 0.2n 2.6u 0 0.5n
+tran 0.2n 1.9u 0 0.5n
 let dvo = deriv(v(out))
-meas tran srr max dvo from=1u to=2u
-meas tran srf min dvo from=2u to=2.6u
+meas tran srr max dvo from=0.3u to=1.3u
+meas tran srf min dvo from=1.3u to=1.9u
 let sr = (srr - srf - abs(srr + srf))/2/1e6
 echo "sr_vus = $&sr"
 .endc

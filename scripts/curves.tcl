@@ -100,7 +100,7 @@ set blocks {}
 foreach c $corners {
     set f [file join $spec settle $c step16.txt]
     lassign [columns $f 0 1] t v
-    lappend blocks $c [window $f 2e-6 1.99e-6 2.15e-6 $t $v]
+    lappend blocks $c [window $f 0.5e-6 0.49e-6 0.65e-6 $t $v]
 }
 table step "t_ns out_v" $blocks
 

@@ -136,9 +136,9 @@ test curves-2.3 {values.csv with no trimmed offsets stops it} -body {
 
 test curves-2.4 {a step that ends before the window stops it} -body {
     set spec [run_folder short]
-    set fh [open $spec/settle/ss_cold/step16.txt w]; puts $fh " 0.0e+00  5.0e-01 \n 2.05e-06  7.9e-01 "; close $fh
+    set fh [open $spec/settle/ss_cold/step16.txt w]; puts $fh " 0.0e+00  5.0e-01 \n 5.5e-07  7.9e-01 "; close $fh
     lassign [curves short] rc out
-    list $rc [string match "*ss_cold/step16.txt spans 0 to 2.05e-06 s, not 1.99e-06 to 2.15e-06 s*" $out]
+    list $rc [string match "*ss_cold/step16.txt spans 0 to 5.5e-07 s, not 4.9e-07 to 6.5e-07 s*" $out]
 } -result {1 1}
 
 cleanupTests

@@ -73,3 +73,18 @@ the trimmed code are the same points before and after.
 
 11 minutes against about 2 at the other corners: doc/failures.md item 40 (a pivot
 search at every factorisation; `.options rshunt=1e12`, 24 s a code, same figures).
+
+## The settle deck and the model's block deck
+
+A CI run on commit a4235e6 took 30.7 minutes (27.0 on commit 82797bd, the same
+benches: the machine's speed varies by some 13%), 8.6 of them in the planted faults,
+where signoff reran the model bench two corners at a time. Two thirds of the model
+bench is its transistor settle (benches/settle.sp), whose decks waited 2 us at 20 mV
+before each step from an operating point already at 20 mV. The step now comes at
+0.5 us and the fall at 1.5 us (2.5 us a code, not 4), and the slew step of
+model/blocks.sp at 0.3 us (not 1 us). The figures, on the netlists of commit a4235e6
+(`signoff sim`, one corner each): settle at tt 48.175 / 51.209 / 54.119 ns at codes
+0 / 16 / 31 (48.176 / 51.209 / 54.119 before), at ff_hot 33.535 / 38.182 / 43.529 ns
+and overshoot 0.914% (the same before); the model bench at ss_hot SR 36.801 V/us
+(36.8008), settle 71.8 ns model and 71.534 ns transistors, agreement 0.86% (the same
+before).
