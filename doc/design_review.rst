@@ -3,14 +3,16 @@ erdel-sense: design-review table
 
 Each finding of the design reviews, the test or run that covers it, and its state
 now: the plan's review (R1-R8), the second review's cases (S1-S3), the review of the
-first circuit (D1-D7) and the review of the changed plan (E1-E5). Unless a row says
-otherwise, every figure in the state column comes from the CI run of record named in
-the README (`.ci/run` on a clean clone, which runs `signoff run` whole on
-signoff/erdel_sense.toml and signoff/csa_core.toml), with csa_core **extracted** from
-its drawn layout and the other leaves as their **schematics** (xschem netlists with
-estimated wire loads), at the six corners of signoff/erdel_sense.toml (tt, ss_hot,
-ss_cold, ff_cold, ff_hot, and the crossing ff_wcs_cold); mismatch rows over 30 fixed
-seeds at tt. Figures that come from bench output rather than a row (overshoot,
+first circuit (D1-D7), the review of the changed plan (E1-E5) and the review of the
+plan for the drawn leaves, verification time and the high-side variant (F1-F5).
+Unless a row says otherwise, every figure in the state column comes from the CI run
+of record named in the README (`.ci/run` on a clean clone, which runs `signoff run`
+whole on signoff/csa_core.toml, signoff/csa_leaves.toml and
+signoff/erdel_sense.toml), with csa_core, gain_net, stage2 and bias_dist **extracted**
+from their drawn layouts and cmp_strongarm, ls_up and ls_dn as their **schematics**
+(xschem netlists with estimated wire loads), at the six corners of
+signoff/erdel_sense.toml (tt, ss_hot, ss_cold, ff_cold, ff_hot, and the crossing
+ff_wcs_cold); mismatch rows over 30 fixed seeds at tt. Figures that come from bench output rather than a row (overshoot,
 crossover) are from the same run's logs.
 
 .. list-table::
@@ -28,38 +30,38 @@ crossover) are from the same run's logs.
        ahead of the StrongARM latch, and runs its switching parts from a filtered
        supply (avdd_sw); the trim and top benches print kick_mv (change of OUT - VREF
        during the decision of bit 0); rows kick_top, kick_trim
-     - met: kick_top 0.117 mV worst (ff_cold); kick_trim 0.082 mV worst over 30 samples; limit 0.25 mV. Once missed on the
+     - met: kick_top 0.116 mV worst (ff_cold); kick_trim 0.081 mV worst over 30 samples; limit 0.25 mV. Once missed on the
        extracted core (0.271 mV at ff_cold, AVDD bounce; doc/failures.md item 29)
    * - R2
      - Phase margin does not close at ff_cold with the plan's minima
      - loop bench: Tian double injection broken at OUT, worst of codes 0/16/31 with
        the comparator in reset and latched, every corner; Rz above (1 + C_L/Cc)/gm2;
        Cf across each 5R
-     - met: phase_margin 71.0 deg (ff_hot) worst; limit 55 deg
+     - met: phase_margin 70.9 deg (ff_hot) worst; limit 55 deg
    * - R3
      - Offsets must be referred to the sense input, and the LSB set there (0.8 mV = 4.0
        mV at OUT = 0.667 mV at the op-amp inputs)
      - trim bench prints trim_lsb_mv, trim_span_lo_mv, trim_span_hi_mv beside
        offset_27_mv, all at the sense input; core bench prints the span at the op-amp
        inputs
-     - met: span -13.19 / +12.35 mV or beyond over 30 samples (27 C); core_trim_span 21.6 mV (tt,
+     - met: span -13.23 / +12.39 mV or beyond over 30 samples (27 C); core_trim_span 21.6 mV (tt,
        extracted core) against 20.7 mV
    * - R4
      - Hot drift budget must carry the 27 C residual: (1 + a) r + a V0
      - trim bench: offset_hot_mv and offset_cold_mv over 30 samples with the code
        trimmed at 27 C (same draws); pair and mirror 300 um2; trim_drift_hot and
        trim_drift_cold print a
-     - met: 0.997 mV at 125 C, 0.525 mV at -40 C worst over 30 samples (0.818 and
-       0.479 mV in the CI run of commit 24fb906; the trimmed figures moved when ls_up gained two
-       devices a copy while the untrimmed offsets stayed the same sample by sample,
-       which points at the mismatch draws of the blocks netlisted after ls_up; not
-       traced further; sample 30 reads 0.626 mV at 27 C);
-       held-out seeds not run
+     - met: 1.091 mV at 125 C, 0.536 mV at -40 C worst over 30 samples (sample 15
+       reads 0.699 mV at 27 C). The worst of 30 moves whenever the netlists change,
+       because every draw after a changed device changes: 0.818 and 0.479 mV in the
+       CI run of commit 24fb906, 0.997 and 0.525 mV in that of commit b8afd3b, these
+       with the leaves drawn. The mismatch record over 160 further seeds
+       (doc/montecarlo.md, F5) gives the spread and the tails
    * - R5
      - Headroom at the wrong end: I_D R_deg grows 43% from ss_cold to ss_hot
      - gain bench prints pair_vsd_margin_mv (V_SD of each pair device minus the vdss of
        a replica biased as that device, at 0 V input) at every corner
-     - met: pair_headroom 327 mV worst (ss_hot)
+     - met: pair_headroom 327 mV worst (ss_hot), extracted leaves
    * - R6
      - Trim switches sized to 2% of a segment would put a code-dependent pole at
        crossover
@@ -84,32 +86,33 @@ crossover) are from the same run's logs.
      - Settling and gain must be measured on the extracted core, not the schematic
      - csa_core's [[cell]] in signoff/erdel_sense.toml has its layout: every bench
        simulates the extracted core inside the whole amplifier at every corner
-     - met: settle_1pct 71.5 ns (ss_hot) worst, gain 4.987-4.989 V/V, on the extracted core
+     - met: settle_1pct 71.5 ns (ss_hot) worst, gain 4.987-4.989 V/V, with the core and the amplifier's other leaves extracted
    * - S2
      - No bench measured the trim span and step, so a short array passed every offset
        row
-     - trim bench sweeps all 32 codes at 27, -40 and 125 C on each sample, prints no
-       trimmed offset unless the 27 C ends reach -12/+12 mV and every step is 0.8 +-
-       0.2 mV; rows trim_span_low/high, trim_step_low/high
-     - met: steps 0.783-0.865 mV over 30 samples
+     - trim bench sweeps all 32 codes at 27 C on each sample (one DC sweep) and reads
+       codes 0, 31 and the trimmed code at -40 and 125 C, prints no trimmed offset
+       unless the 27 C ends reach -12/+12 mV and every step is 0.8 +- 0.2 mV; rows
+       trim_span_low/high, trim_step_low/high
+     - met: steps 0.795-0.873 mV over 30 samples
    * - S3
      - The hot budget dropped the trim noise, which the fused code keeps
      - the .noise estimate of the decision noise is added to all three trimmed
        offsets, scaled by 1 + a(T) at -40 and 125 C
-     - built: 0.06 mV rms at tt, in the three trimmed-offset rows
+     - built: 0.05 mV rms at tt (noise_mv 0.048-0.049 over 30 samples), in the three trimmed-offset rows
    * - D1
      - The slowest settling was at ff_hot (84 ns, 3.7% overshoot), a corner the lock
        missed
      - fifth corner ff_hot in the lock; settle bench prints overshoot_pct; the step
        damped (gain network 5 kOhm, Cf 0.29 pF, stage 2 800 uA, Cc 0.94 pF, Rz 1.6
        kOhm; doc/failures.md item 21)
-     - met: settle_1pct_80ns at every corner, 71.5 ns (ss_hot) worst; overshoot 0.79% (ff_hot)
-       worst (settle bench at five corners)
+     - met: settle_1pct_80ns at every corner, 71.5 ns (ss_hot) worst; overshoot 0.91% (ff_hot)
+       worst (settle bench at six corners)
    * - D2
      - Thin margins before extraction: fit delay 27.0 ns, phase margin 64.9 deg
      - top and loop benches on the extracted core at five corners
-     - met: ramp_fit_delay 19.7 ns (ff_wcs_cold; ss_hot 18.1) worst (limit 30, aim 25); phase_margin 71.0 deg (ff_hot)
-       worst (aim 60); lowest crossover 13.2 MHz (ss_hot)
+     - met: ramp_fit_delay 19.6 ns (ff_wcs_cold; ss_hot 18.1) worst (limit 30, aim 25); phase_margin 70.9 deg (ff_hot)
+       worst (aim 60); lowest crossover 13.1 MHz (ss_hot)
    * - D3
      - Leaf schematics were rows of devices with a label on every pin, written by a
        Python generator
@@ -156,7 +159,7 @@ crossover) are from the same run's logs.
      - ten units of 244 Ohm per side (rsil 2u x 68.8u), interleaved A/B with dummies;
        span and step simulated again before drawing
      - met: before drawing (trim bench, tt, nominal sample, schematic) LSB 0.837 mV,
-       span -13.39/+12.55 mV; drawn: steps 0.783-0.865 mV over 30 samples
+       span -13.39/+12.55 mV; drawn: steps 0.795-0.873 mV over 30 samples
    * - E4
      - No single cmim Cf balances the pair's gate capacitance at ss and ff
      - lower R (5 kOhm), Cf 0.29 pF chosen at ss_hot and ff_hot together in one run
@@ -171,3 +174,60 @@ crossover) are from the same run's logs.
        stopped (code 24 and CK high before), CK low throughout, at every corner; the
        engine before the change fails it (code_err 13, ck_err 1; doc/failures.md item
        36). Logic bench: aborts with TCLK running and stopped
+   * - F1
+     - The high-side variant's network would draw 97 uA at V_CM = 3.3 V with R = 5
+       kOhm: the VREF pin lifts 4.8 mV, the sources' 49 Ohm difference drifts, the
+       ratio error scales with V_CM - VREF
+     - gain_net_hs with R of about 40 kOhm and its own Cf; the variant's trim bench at
+       V_CM = AVDD, crossings at 2.0 V and AVDD - 0.3 V
+     - open: the variant is not built (signoff/pending, key erdel_sense_hs)
+   * - F2
+     - With a PMOS mirror and a PMOS second stage, moving units to leg B would raise
+       OUT: the reused engine would run parts to the wrong end of the code
+     - a higher code adds units on the diode side; the variant's first schematic run
+       prints offset(0) above offset(31)
+     - open: the variant is not built (signoff/pending, key erdel_sense_hs)
+   * - F3
+     - Four of the six leaf rows could not fail on a bad drawing: DONE rises whatever
+       DEC says; DC gain and supply current do not see interleaving, Cf placement or
+       route symmetry (a 5R unit 1% long passes LVS)
+     - signoff/csa_leaves.toml: the gain network's own rows gain_net_ratio (extracted
+       5R/R within 0.1% of 5) and gain_net_cap_match (AP and AN capacitance of the
+       extracted network, Cf included, equal within 2%) from benches/net_match.sp on
+       the extracted network at every corner; the planted fault gain_net_unit_long
+       (the R unit drawn 0.8% long: LVS passes, the gain moves inside its window) fails
+       gain_net_ratio; the shifters' rows read the trimmed offset of a search that must
+       null +6.0 mV (bench sar) and the comparator's own row its threshold (bench cmp)
+     - met for the drawn amplifier leaves: ratio error 0.00005%, AP/AN capacitance
+       -0.13% worst (ff_cold); the fault caught (-0.77%, tt, signoff sim of the fault
+       on a scratch copy; in CI, faults 2 of 2 caught). Open: the sar and cmp benches
+       and rows ls_up_trim_offset, ls_dn_trim_offset, cmp_threshold come with the trim
+       path's leaves (signoff/pending); the locked rows gain_net_gain, stage2_phase_margin
+       and bias_supply_current read met (4.987 V/V, 70.9 deg, 1.046 mA) but stand
+       pending while the benches hold undrawn leaves
+   * - F4
+     - The DC sweep alone saves 4.5 of 7 minutes a trim sample: CI would stay near
+       twice its 240 run-minutes
+     - the 27 C transfer as one DC sweep, -40 and 125 C at three codes each; the search
+       deck profiled and cut; rshunt against the cold corners' pivot searches; dead
+       time cut from top and slew; the run-minute table (README) from the CI run's
+       files (scripts/runtime.tcl)
+     - met: CI 26 min 44 s on 8 cores (`ci: wall time` of the run of record), 157
+       run-minutes (a run of commit a4235e6 before the settle deck lost its dead time took
+       30.7 min); the trim bench's figures before and after agree on 5 samples
+       (doc/verification_time.md). The variant's configuration is not in the table
+       yet: it is not built
+   * - F5
+     - A normal fit to absolute offsets understates the tails; the 27 C residual is a
+       uniform quantisation; a sample with no offset would drop out
+     - the trim bench prints signed offsets; `make montecarlo` (outside CI) runs 100
+       further seeds at tt and 30 at each of the ss and ff process corners and writes
+       doc/montecarlo.md (scripts/montecarlo.tcl, tests/montecarlo.test): two-sided
+       fits at -40 and 125 C, observed counts with their 95% bounds, no fit at 27 C, a
+       sample with no offset counted beyond every limit
+     - done: doc/montecarlo.md, `make montecarlo` on commit 1f9d35c, 44 min on 8
+       cores, extracted leaves: 160 parts, none beyond a limit (0 of 100 at tt, 95%
+       bound 2.95%; 0 of 30 at ss and ff, 9.5%); worst 0.68 mV at 27 C, 0.74 mV at -40 C,
+       1.06 mV at 125 C; fits at 125 C: 37 ppm (tt), 1000 ppm (ss), 47 ppm (ff) beyond
+       1.5 mV
+

@@ -42,13 +42,13 @@ presents the word to fuse.
 
 | block | file | what it is |
 |---|---|---|
-| bias_dist | design/xschem/bias_dist.sch | NMOS diode on IBIAS, 1:1 into the PMOS diode PB |
+| bias_dist | design/xschem/bias_dist.sch; layout/bias_dist.tcl | NMOS diode on IBIAS, 1:1 into the PMOS diode PB; drawn in Magic, the NMOS pair interdigitated ABBA with dummies, the PMOS diode between dummies, 41 x 21 um (doc/bias_dist_layout.png) |
 | csa_core | design/xschem/csa_core.sch, trim_leg.sch; layout/csa_core.tcl | PMOS pair 300u/1u, NMOS mirror 300u/1u with rsil degeneration (ten 244 Ohm units a side), binary rsil trim segments with hv NMOS shorting switches (Ron = 0.24 of each segment) at the VSS end of each leg; drawn in Magic, common-centroid (doc/csa_core_layout.png) |
-| stage2 | design/xschem/stage2.sch | NMOS common source at 800 uA, PMOS load from PB, Cc 0.94 pF cmim with Rz 1.6 kOhm rppd |
-| gain_net | design/xschem/gain_net.sch | 12 identical 5 kOhm rppd units (R : 5R), Cf 0.29 pF across each 5R |
+| stage2 | design/xschem/stage2.sch; layout/stage2.tcl | NMOS common source at 800 uA, PMOS load from PB, Cc 0.94 pF cmim (bottom plate on OUT) with Rz 1.6 kOhm rppd; drawn in Magic, the common source in 16 fingers with its sources strapped on both sides, the load as 80 fingers in two facing rows, 61 x 44 um (doc/stage2_layout.png) |
+| gain_net | design/xschem/gain_net.sch; layout/gain_net.tcl | 12 identical 5 kOhm rppd units (R : 5R), Cf 0.29 pF across each 5R; drawn in Magic, the units in one row in one orientation with dummies at both ends, each side's 5R string centred on its own R unit and the two sides mirror images, the two Cf side by side, 49 x 73 um (doc/gain_net_layout.png) |
 | cmp_strongarm | design/xschem/cmp_strongarm.sch | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer; the switching parts on a supply filtered by 250 Ohm and 5 pF |
 | ls_up, ls_dn | design/xschem/ls_up.sch, ls_dn.sch | level shifters VDDL to AVDD (code bits, CK; a full latch with weak keepers, so it holds a rail state with VDDL absent) and back (decision) |
-| csa_amp, csa_analog | design/spice/*.spice | hand-written levels above: the op-amp, and every analog block joined |
+| csa_amp, csa_analog | design/spice/*.spice | hand-written levels above: the op-amp, and every analog block joined; the estimated loads of the routes between blocks (OUT1 in csa_amp, AP, AN and OUT in csa_analog's csa_routes, which the decks that join blocks themselves use too) |
 | trim_engine | rtl/trim_engine.sv, rtl/trim_engine_cosim.sv | the SAR (code and comparator clock follow the TRIM_EN pin), and its d_cosim wrapper (one input vector, one output vector); rtl/tb: its self-checking bench and reset test; flow/: the stock OpenROAD flow on sg13g2_stdcell |
 | csa_model | model/csa_model.sv | the real-number model for the controller's top level, its parameters from model/blocks.sp at each corner |
 | trim_engine_x | design/spice/trim_engine_x.spice | the engine in an ngspice run: bridges, d_cosim, kit standard-cell buffers on VDDL |
@@ -59,76 +59,173 @@ mirror device, is typed out by design/xschem/trim_leg.tcl (the files say so). `m
 flattens each leaf's netlist to one subcircuit (scripts/flatten.tcl), as signoff reads
 a cell. MOS junction areas and perimeters come from the kit's own formula: the kit
 symbols leave as/ad/ps/pd at 0, and the kit's sg13_hv subcircuits then compute them
-from w and ng; the drawn core's come from its extraction.
+from w and ng; the drawn leaves' come from their extraction. Four leaves are drawn in
+Magic Tcl, one short script a leaf (layout/NAME.tcl, `make layout`): csa_core,
+gain_net, stage2 and bias_dist; every bench simulates them extracted (capacitance
+only). cmp_strongarm, ls_up and ls_dn are still their schematics, with estimated
+wire loads.
 
 ## Results
 
 Every row of the specification and of the project, from the CI run of record:
 `.ci/run` (`make`, then `make check`, which runs `signoff run` whole on
-signoff/erdel_sense.toml and signoff/csa_core.toml) on a clean clone of commit
-b8afd3b with an empty HOME, 2026-12-25 (later commits change only README.md and doc/):
-`54 passed, 0 failed`, exit 0, in 48 minutes. Every figure equals that of the run before it (commit ea8fa32, `54 passed, 0
-failed`) but the flow's slacks, which moved with the engine's simplification. **csa_core is extracted** from its drawn layout (layout/csa_core.tcl;
-Magic, capacitance only) in every bench; the other leaves are their **schematics**
-(xschem netlists with estimated wire loads); the model's figures come from the
+signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml) on a
+clean clone of commit a63ba87 with an empty HOME, 2026-12-26 (later commits change only
+README.md and doc/): `92 passed, 0 failed`, exit 0, **26 min 44 s** on this machine's 8 cores (the
+run's own `ci: wall time` line; the three signoff runs 25.6 min). **csa_core,
+gain_net, stage2 and bias_dist are extracted** from their drawn layouts
+(layout/NAME.tcl; Magic, capacitance only) in every bench; cmp_strongarm, ls_up and
+ls_dn are their **schematics** (xschem netlists with estimated wire loads); the routes
+between blocks are estimates in the levels above; the model's figures come from the
 real-number model. signoff's own lines say "on the schematic" while any cell is a
 schematic. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C),
 ff_cold (3.6 V, -40 C), ff_hot (3.0 V, 125 C, bcs), and ff_wcs_cold (ff devices, wcs
 passives, 3.6 V, -40 C; doc/failures.md item 30); mismatch rows: 30 fixed seeds at tt.
 Offsets are at the sense input. The full tables (min, typical, max, per netlist
-source, the schematic's too) are in doc/datasheet.md, section 5.
+source) are in doc/datasheet.md, section 5.
 
 | row | limit | worst figure | where | state | source |
 |---|---|---|---|---|---|
-| settle_1pct: 1% settling, 20 -> 80 mV step, worst of codes 0/16/31 | <= 120 ns | 71.5 ns | ss_hot | met | extracted core |
-| gain: closed-loop gain | 5.00 V/V +-1.5% | 4.987 V/V (4.987 to 4.989) | ff_hot | met | extracted core |
-| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate included | <= 1.0 mV | 0.626 mV | tt sample 30 | met | extracted core |
-| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.525 mV | tt sample 15 | met | extracted core |
-| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 0.997 mV | tt sample 30 | met | extracted core |
-| offset_untrimmed (reported) | none | -0.84 to +1.68 mV | tt, 30 samples | reported | extracted core |
-| phase_margin: worst of codes 0/16/31, comparator in reset and latched | >= 55 deg | 71.0 deg | ff_hot | met | extracted core |
-| supply_current: AVDD, trim idle | <= 1.4 mA | 1.046 mA | tt | met | extracted core |
-| trim_completes: whole circuit, search through the engine | >= 1 | 1 | every corner | met | extracted core |
-| ramp_error_typical: 1 MHz 20-80 mV ramp | <= 2% | 0.058% | tt | met | extracted core |
-| ramp_error: the same at every corner | <= 3% | 0.070% | ff_cold | met | extracted core |
-| ramp_fit_delay: best-fit delay of the ramp | <= 30 ns | 19.7 ns | ff_wcs_cold | met | extracted core |
-| model_agreement: model against transistors on 1% settling, largest of codes 0/16/31 | <= 10% | 6.4% | ff_hot | met | model and extracted core |
+| settle_1pct: 1% settling, 20 -> 80 mV step, worst of codes 0/16/31 | <= 120 ns | 71.5 ns | ss_hot | met | extracted leaves |
+| gain: closed-loop gain | 5.00 V/V +-1.5% | 4.987 V/V (4.987 to 4.989) | ff_hot | met | extracted leaves |
+| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate included | <= 1.0 mV | 0.699 mV | tt sample 15 | met | extracted leaves |
+| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.536 mV | tt sample 21 | met | extracted leaves |
+| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 1.091 mV | tt sample 15 | met | extracted leaves |
+| offset_untrimmed (reported) | none | -0.43 to +1.74 mV | tt, 30 samples | reported | extracted leaves |
+| phase_margin: worst of codes 0/16/31, comparator in reset and latched | >= 55 deg | 70.9 deg | ff_hot | met | extracted leaves |
+| supply_current: AVDD, trim idle | <= 1.4 mA | 1.046 mA | tt | met | extracted leaves |
+| trim_completes: whole circuit, search through the engine | >= 1 | 1 | every corner | met | extracted leaves |
+| ramp_error_typical: 1 MHz 20-80 mV ramp | <= 2% | 0.062% | tt | met | extracted leaves |
+| ramp_error: the same at every corner | <= 3% | 0.068% | ff_cold | met | extracted leaves |
+| ramp_fit_delay: best-fit delay of the ramp | <= 30 ns | 19.6 ns | ff_wcs_cold | met | extracted leaves |
+| model_agreement: model against transistors on 1% settling, largest of codes 0/16/31 | <= 10% | 5.6% | ff_hot | met | model and extracted leaves |
 | logic_bench: failed checks of the engine's bench around the model | 0 | 0 of 332 | | met | RTL, model |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | met | RTL |
 | flow_routed: routing violations, sg13g2_stdcell | 0 | 0 | | met | OpenROAD flow |
 | flow setup / hold slack, slow corner, 5% derate | >= 0 ns | 8.65 / 0.30 ns | | met | routed engine |
 | flow setup / hold slack, fast corner, 5% derate | >= 0 ns | 9.43 / 0.12 ns | | met | routed engine |
-| stretch: settle_1pct_80ns | <= 80 ns | 71.5 ns | ss_hot | met (gates nothing) | extracted core |
-| stretch: slew | >= 20 V/us | 28.7 V/us | ss_hot | met (gates nothing) | extracted core |
+| stretch: settle_1pct_80ns | <= 80 ns | 71.5 ns | ss_hot | met (gates nothing) | extracted leaves |
+| stretch: slew | >= 20 V/us | 28.9 V/us | ss_hot | met (gates nothing) | extracted leaves |
+
+The worst trimmed offsets of the 30 fixed samples moved against the run before
+(0.626 / 0.525 / 0.997 mV on commit b8afd3b): every mismatch draw after a changed
+device changes, and the drawn leaves changed the netlists; the untrimmed spread
+moved with them (sigma 0.59 mV against 0.56). The mismatch record over 160 further parts is
+doc/montecarlo.md (`make montecarlo`, outside CI): 160 parts (100 at tt, 30 at
+each of the ss and ff process corners, on commit 1f9d35c, 44 minutes on 8 cores),
+none beyond a limit: worst 0.68 mV at 27 C (ff), 0.74 mV at -40 C (tt), 1.06 mV at
+125 C (ss); 95% upper bound on the fraction beyond each limit 2.95% at tt (0 of 100)
+and 9.5% at ss and at ff (0 of 30 each). The normal fits of the signed offsets at
+125 C, the tightest, put 37 ppm (tt), 1000 ppm (ss) and 47 ppm (ff) beyond 1.5 mV:
+an extrapolation, which the 160 draws do not reach. The 27 C residual is not fitted
+(quantisation); its histogram shows the search's window, about -0.7 to +0.5 mV.
 
 The project's own rows (signoff/erdel_sense/common.toml, trim.toml), same run:
-comparator kickback at OUT 0.117 mV worst (ff_cold; limit 0.25 mV, R1) and 0.082 mV
+comparator kickback at OUT 0.116 mV worst (ff_cold; limit 0.25 mV, R1) and 0.081 mV
 over the mismatch set; input-pair headroom 327 mV worst (ss_hot; R5); trim transfer
-at 27 C over the mismatch set: code 0 at -13.19 mV or beyond, code 31 at +12.35 mV or
-beyond, steps 0.783 to 0.865 mV; the model's own settling 71.5 ns worst (ss_hot);
+at 27 C over the mismatch set: code 0 at -13.23 mV or beyond, code 31 at +12.39 mV or
+beyond, steps 0.795 to 0.873 mV; the model's own settling 71.8 ns worst (ss_hot);
 power-up (D6, E5): the fuse code at the switches after power-up in either order and
 after an aborted search with TCLK stopped, the comparator clock low, nothing left in
 OUT against a part powered from t = 0, and 1.02 to 1.08 mA from AVDD while VDDL is
-absent, at every corner. Reported with no limit: PSRR 80.7 dB at 100 kHz and 61.0 dB
-at 1 MHz worst, CMRR 56.8 dB worst (with the bench's 50 Ohm / 1 Ohm sources), linear
-input from -43 mV (at most, ss_hot) to +483 mV (at least, ff_hot), idle VDDL current 0.3 nA.
+absent, at every corner. Reported with no limit: input-referred noise 14.2 to 20.9
+nV/rtHz at 100 kHz and 13.8 to 20.4 nV/rtHz at 1 MHz, 44 to 66 uV rms from 10 Hz to
+10 MHz (estimates from .noise with the bench's sources), PSRR 80.7 dB at 100 kHz and
+61.1 dB at 1 MHz worst, CMRR 56.8 dB worst (with the bench's 50 Ohm / 1 Ohm sources),
+linear input from -43 mV (at most, ss_hot) to +483 mV (at least, ff_hot), idle VDDL
+current 0.3 nA.
 
-The drawn core alone (signoff/csa_core.toml, same run): DRC zero errors (the kit's
-KLayout deck), LVS match, 331 x 110 um; core_trim_span 21.6 mV (at least 20.7 mV at
-the op-amp inputs, tt, extracted). The two kit rules measured by layout/rules.tcl on
-the drawn core: LU.b 9.65 um (at most 20), Metal1 wide-line space 0.80 um (at least
+The drawn leaves alone (signoff/csa_core.toml and signoff/csa_leaves.toml, same run):
+DRC zero errors (the kit's KLayout deck) and LVS match for csa_core (331 x 110 um),
+gain_net (49 x 73 um), stage2 (61 x 44 um) and bias_dist (41 x 21 um);
+core_trim_span 21.6 mV (at least 20.7 mV at the op-amp inputs, tt, extracted); the
+extracted gain network's 5R/R 0.00005% off 5 (limit 0.1%) and its AP and AN
+capacitance equal within 0.13% (limit 2%, worst ff_cold), every corner. The locked
+leaf rows read met with the four leaves extracted (gain_net_gain 4.987 V/V,
+stage2_phase_margin 70.9 deg, bias_supply_current 1.046 mA) but stand in
+signoff/pending: their benches hold cmp_strongarm, ls_up and ls_dn too, which are not
+drawn yet, and signoff binds a row once every leaf of its bench is drawn; the trim
+path's rows (cmp_threshold, ls_up_trim_offset, ls_dn_trim_offset) wait for their
+benches, which come with those leaves. The two kit rules measured by layout/rules.tcl
+on the drawn core: LU.b 9.65 um (at most 20), Metal1 wide-line space 0.80 um (at least
 0.22), Metal2-5 1.74 um (at least 0.24); their rows in csa_core.toml stand in
 signoff/pending on a tool limit (reason "tool:"), and tests/rules_core.test holds them
-in `make check`, reading the limits from csa_core.toml. Planted faults, all four
-caught in that run: a mistyped gain-network unit (row gain), a digit swap in stage2's
-Miller capacitor (row model_settle, the model's settling past 120 ns at ss_hot), a
-slip in the common-centroid pattern of the layout script (LVS), and the last bit's
-decision dropped from WORD in the engine (row logic_bench).
+in `make check`. Planted faults, all six caught in that run: the gain network's sense
+pins swapped in csa_analog (row gain), the OUT route's estimated load typed 50p for
+50f (row model_settle, the model's settling past 120 ns at ss_hot), a slip in the
+common-centroid pattern of the core's layout script (LVS), a gain-network unit
+mistyped in the schematic and not in the drawing (LVS of csa_leaves), the R unit drawn
+0.8% long, which LVS lets through (row gain_net_ratio), and the last bit's decision
+dropped from WORD in the engine (row logic_bench).
 
-signoff/erdel_sense.toml: **SIGNOFF PASS** (every check passed; faults: 3 of 3 caught). signoff/csa_core.toml: SIGNOFF OPEN, only on the
-six rule rows above, which signoff cannot read from a command that measures a GDS.
-It is not a sign-off of the macro while those stand. Crossing corners outside CI:
-doc/crossings.md (`make crossings`, an earlier commit, named there).
+signoff/erdel_sense.toml: **SIGNOFF PASS** (every check passed; faults: 3 of 3
+caught). signoff/csa_core.toml: SIGNOFF OPEN, only on the six rule rows above, which
+signoff cannot read from a command that measures a GDS. signoff/csa_leaves.toml:
+SIGNOFF OPEN, only on the six leaf rows above. Neither is a sign-off of the macro
+while those stand. Crossing corners outside CI: doc/crossings.md (`make crossings`,
+an earlier commit, named there).
+
+### Verification time
+
+Run-minutes of the CI run of record, configuration by configuration and bench by
+bench, from the run's own files (`tclsh scripts/runtime.tcl` on its three run
+folders: a run's minutes are its folder's last write less its command's start, with
+eight runs sharing the machine). Against 240 run-minutes (30 minutes on 8 cores); a
+2-core machine needs about 80 minutes for the same.
+
+| configuration | bench or check | runs | run-minutes | longest run (min) | wall (min) |
+|---|---|---|---|---|---|
+| csa_core | bench core | 1 | 0.1 | 0.1 | |
+| csa_core | bench rules | 5 | 0.3 | 0.1 | |
+| csa_core | check drc | | | | 0.1 |
+| csa_core | check lvs | | | | 0.1 |
+| csa_core | check pex | | | | 0.1 |
+| csa_core | check spec | | | | 0.1 |
+| csa_core | check faults | | | | 0.1 |
+| csa_core | benches in all | | 0.4 | | |
+| csa_leaves | bench gain | 5 | 0.8 | 0.2 | |
+| csa_leaves | bench loop | 5 | 3.9 | 1.3 | |
+| csa_leaves | bench netmatch | 5 | 0.0 | 0.0 | |
+| csa_leaves | bench supply | 1 | 0.1 | 0.1 | |
+| csa_leaves | fault gain_net_unit_long: bench netmatch | 5 | 0.1 | 0.0 | |
+| csa_leaves | check drc | | | | 0.1 |
+| csa_leaves | check lvs | | | | 0.1 |
+| csa_leaves | check pex | | | | 0.1 |
+| csa_leaves | check spec | | | | 1.3 |
+| csa_leaves | check faults | | | | 0.1 |
+| csa_leaves | benches in all | | 4.9 | | |
+| erdel_sense | bench char | 6 | 1.8 | 0.4 | |
+| erdel_sense | bench flow | 1 | 4.6 | 4.6 | |
+| erdel_sense | bench gain | 6 | 1.0 | 0.2 | |
+| erdel_sense | bench logic | 1 | 1.2 | 1.2 | |
+| erdel_sense | bench loop | 6 | 4.5 | 1.1 | |
+| erdel_sense | bench model | 6 | 13.7 | 2.5 | |
+| erdel_sense | bench pwrup | 6 | 23.7 | 4.1 | |
+| erdel_sense | bench settle | 6 | 7.7 | 1.4 | |
+| erdel_sense | bench slew | 6 | 4.0 | 0.7 | |
+| erdel_sense | bench supply | 1 | 0.1 | 0.1 | |
+| erdel_sense | bench top | 6 | 14.8 | 2.7 | |
+| erdel_sense | bench trim | 30 | 61.1 | 2.3 | |
+| erdel_sense | fault csa_analog_out_load_unit: bench model | 6 | 11.6 | 2.0 | |
+| erdel_sense | fault csa_analog_sense_swap: bench gain | 6 | 0.8 | 0.2 | |
+| erdel_sense | fault trim_engine_word_last_bit: bench logic | 1 | 0.9 | 0.9 | |
+| erdel_sense | check spec | | | | 18.0 |
+| erdel_sense | check faults | | | | 6.0 |
+| erdel_sense | benches in all | | 151.5 | | |
+| all | benches in all | | 156.8 | | |
+
+No bench was shortened by judging less: the trim bench's 27 C transfer is one DC
+sweep, its -40 and 125 C figures need codes 0, 31 and the trimmed code only, and its
+search deck lost its dead time and its 2 ns maximum step (doc/verification_time.md:
+the profile, and the figures of 5 samples before and after, equal within 0.0001 mV);
+every deck has 1 TOhm from each node to ground, which ended the cold corners' pivot
+searches (the settle deck at sf, -40 C: 11 minutes to 1.2; pwrup at ss_cold: 10.4 to
+3.5); the top and slew decks lost their dead time. The benches that stay long do so
+because of what they judge: the trim bench (30 samples, each a whole search through
+the engine), the model bench (block simulations and a transistor settle at each
+corner, and again under its planted fault), the power-up bench (three supply
+sequences from random flop states at each corner) and the top bench (a whole search
+and three ramp periods at each corner).
 
 ## Commands
 
@@ -137,11 +234,14 @@ doc/crossings.md (`make crossings`, an earlier commit, named there).
 - Tests: `make check` (tcltest files, then `signoff run` whole on every configuration
   in signoff/; prints signoff/pending and ends with `N passed, N failed`). CI runs
   `.ci/run`, which installs what it uses, runs `make` and then `make check`.
-- Outside CI: `make crossings` (the crossing corners, doc/crossings.md),
-  `make plots` (the pictures of the core), `make schematic` (every row on the drawn
-  schematics), `make offset-split` (doc/offset_budget.md), and after `make check`:
-  `make curves` (the datasheet's curves) and `make records` (doc/model_records.md).
-  `tclsh scripts/tables.tcl RUN SCHEMATIC_RUN COMMIT` writes the datasheet's tables.
+- Outside CI: `make montecarlo` (the mismatch record, doc/montecarlo.md),
+  `make crossings` (the crossing corners, doc/crossings.md), `make plots` (the
+  pictures of the core and the drawn leaves), `make schematic` (every row on the
+  drawn schematics), `make offset-split` (doc/offset_budget.md), and after
+  `make check`: `make curves` (the datasheet's curves, gnuplot; the target installs
+  gnuplot-nox) and `make records` (doc/model_records.md).
+  `tclsh scripts/tables.tcl RUN SCHEMATIC_RUN COMMIT` writes the datasheet's tables,
+  `tclsh scripts/runtime.tcl RUN ...` the run-minute table below.
 - The user's documents: doc/datasheet.md and doc/trim_procedure.md.
 
 ## Tools it needs
@@ -151,23 +251,29 @@ doc/crossings.md (`make crossings`, an earlier commit, named there).
   signoff/pending, which is not a sign-off.
 - ngspice 45 (with XSPICE d_cosim and the kit's OSDI models), xschem, Magic, Netgen,
   KLayout, Verilator (d_cosim library through ngspice's vlnggen), Icarus Verilog,
-  Yosys, Tcl with tcltest, GNU make, patch; the kit ihp-sg13g2 under $PDK_ROOT.
+  Yosys, Tcl with tcltest (and tcllib), GNU make, patch, gnuplot (gnuplot-nox); the
+  kit ihp-sg13g2 under $PDK_ROOT.
 
 ## Layout of the repository
 
 ```
 design/xschem/   leaf cells (.sch, .sym); trim_leg.tcl types out the trim leg
 design/spice/    levels above: csa_amp, csa_analog, trim_engine_x
-layout/          csa_core.tcl (the drawn core, Magic), rules.tcl + rules.drc (two kit rules), plot.rb
+layout/          csa_core.tcl, gain_net.tcl, stage2.tcl, bias_dist.tcl (the drawn leaves, Magic),
+                 rules.tcl + rules.drc (two kit rules), plot.rb
 rtl/             trim_engine.sv, trim_engine_cosim.sv; tb/ its logic bench and reset test
 model/           csa_model.sv, its block simulations (blocks.sp) and bench (model.tcl)
 flow/            the trim engine's OpenROAD configuration and flow.tcl
 benches/         one ngspice deck per figure group; trim.tcl, pwrup.tcl (commands)
 scripts/         rampfit.tcl, flatten.tcl, deck.tcl, crossings.tcl, check.tcl (make check),
-                 plot.tcl, curves.tcl, tables.tcl, records.tcl, offset_split.tcl (doc/)
+                 curves.tcl + curves/*.gp, tables.tcl, records.tcl, offset_split.tcl,
+                 montecarlo.tcl, runtime.tcl (doc/)
 tests/           *.test (tcltest), cases/ (own inputs), faults/ (planted faults)
-signoff/         *.limits.toml (locked copies), erdel_sense.toml (+ erdel_sense/), csa_core.toml, pending
-crossings/       crossings.toml (corners outside the locked set), schematic.toml (make schematic)
+signoff/         *.limits.toml (locked copies), erdel_sense.toml (+ erdel_sense/), csa_core.toml,
+                 csa_leaves.toml, pending
+crossings/       crossings.toml (corners outside the locked set), schematic.toml (make schematic),
+                 montecarlo.toml (make montecarlo)
 doc/             datasheet.md, trim_procedure.md, design_review.rst, failures.md,
-                 crossings.md, offset_budget.md, model_records.md (generated), pictures
+                 verification_time.md, crossings.md, offset_budget.md, montecarlo.md and
+                 model_records.md (generated), pictures
 ```

@@ -3,16 +3,18 @@
 Trimmed ground-side current-sense amplifier, hard macro, IHP SG13G2 (sg13_hv MOS on
 3.3 V, rppd and rsil resistors, cap_cmim). OUT = VREF + 5 (SNSP - SNSN) for the
 peak-current loop of a 1 MHz buck controller; 1% settling in 71.5 ns worst case
-(settle bench, ss_hot, extracted core, the CI run of record named in section 5);
+(settle bench, ss_hot, extracted leaves, the CI run of record named in section 5);
 offset trimmed to 1.0 mV at 27 C by a 5-bit fuse code that unbalances the degeneration
 resistors of the first stage's mirror load.
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the extracted core or the model. "Extracted core": csa_core extracted from
-its drawn layout (capacitance only), the other leaves as schematics with estimated
-wire loads. Sizes and design values (R, Cf, Cc, currents) are the schematics'; a
-simulated figure in sections 1 to 4 comes from the CI run of record (`make check` on
-commit b8afd3b, extracted core) unless it names another run.
+schematic, the extracted leaves or the model. "Extracted leaves": csa_core, gain_net,
+stage2 and bias_dist extracted from their drawn layouts (capacitance only),
+cmp_strongarm, ls_up and ls_dn as schematics with estimated wire loads, the routes
+between blocks estimated in the levels above. Sizes and design values (R, Cf, Cc,
+currents) are the schematics'; a simulated figure in sections 1 to 4 comes from the
+CI run of record (`make check` on commit a63ba87, extracted leaves) unless it names
+another run.
 
 ## 1. Design
 
@@ -47,14 +49,19 @@ AP to VREF and from OUT to AN. The op-amp's inputs sit at VREF/6 + 5/6 V(SNSP), 
 to 0.3 V, hence the PMOS input pair. Cf (cap_cmim 14 x 14 um, 0.29 pF) across each 5R
 sets the closed loop to G / (1 + s 5R Cf), tau_f = 7.2 ns at tt (model bench, gain_net's
 schematic alone), and gives the loop a
-lead against the pair's input capacitance.
+lead against the pair's input capacitance. The drawn network keeps the two sides
+alike: every unit in one orientation in one row with dummies at both ends, each
+side's 5R string centred on its own R unit, the two sides mirror images, the two Cf
+side by side; extracted, its 5R/R reads 5 within 0.0001% and the capacitance at AP
+and at AN agree within 0.13% (rows gain_net_ratio and gain_net_cap_match of
+signoff/csa_leaves.toml, every corner).
 
 **Op-amp.** Two stages. csa_core: PMOS pair (300 um / 1 um each) on a 10 x 5/1 um tail
 from PB, NMOS mirror load (300 um / 1 um each) with rsil degeneration under each side
 (ten 244 Ohm units, 2 x 68.8 um, interleaved with dummies) and the trim segments.
 stage2: NMOS common source (160 um / 0.5 um) with an 800 uA PMOS source load, Miller
-Cc 0.94 pF (cmim 25 x 25 um) in series with Rz 1.6 kOhm (rppd), the zero placed to damp
-the step at the fast corners. bias_dist: IBIAS into an NMOS diode mirrored 1:1 to the
+Cc 0.94 pF (cmim 25 x 25 um, its bottom plate on OUT, the driven node) in series with
+Rz 1.6 kOhm (rppd), the zero placed to damp the step at the fast corners. bias_dist: IBIAS into an NMOS diode mirrored 1:1 to the
 PMOS diode that sets PB; no self-bias, so no start-up state.
 
 **Offset trim.** The technique of the classic bipolar op-amps balanced by their
@@ -72,8 +79,8 @@ continuously biased PMOS input stage holds the large matched pair (320 um / 2 um
 behind it, and an SR latch that holds the decision through reset. A 0.5 um rppd in
 one source leg sets the threshold 2.0 mV below VREF (half an LSB at OUT). The
 switching parts (clock buffer, latch, SR latch) run from AVDD through 250 Ohm and
-5 pF, which keeps their supply bounce off the input pair (kick 0.117 mV at OUT worst,
-top bench, ff_cold, extracted core).
+5 pF, which keeps their supply bounce off the input pair (kick 0.116 mV at OUT worst,
+top bench, ff_cold, extracted leaves).
 
 **Logic.** The trim engine (rtl/trim_engine.sv, 121 cells of sg13g2_stdcell after
 synthesis, 24 of them flops: the flow bench's synthesis report)
@@ -145,16 +152,17 @@ so the bench's own impedances count.
 
 | bench | what it does | figures |
 |---|---|---|
-| settle | SNSP 20 -> 80 mV at t0 after 2 us at 20 mV; final value the mean of OUT over t0 + 0.9..1.0 us; last exit from final +-3.0 mV (1% of the 300 mV step) minus t0, the worst of codes 0, 16, 31 | settle_ns, settle_fall_ns, overshoot_pct |
-| slew | 0 -> 200 mV, OUT 0.4 -> 1.4 V; 0.6 V over the 20-80% time, the slower edge | slew_vus |
+| settle | SNSP 20 -> 80 mV at t0 after 0.5 us at 20 mV (the operating point at 20 mV before it), back at t0 + 1 us; final value the mean of OUT over t0 + 0.9..1.0 us; last exit from final +-3.0 mV (1% of the 300 mV step) minus t0, the worst of codes 0, 16, 31 | settle_ns, settle_fall_ns, overshoot_pct |
+| slew | 0 -> 200 mV at 0.5 us and back at 1.5 us, OUT 0.4 -> 1.4 V; 0.6 V over the 20-80% time, the slower edge | slew_vus |
 | gain | DC at 20 and 80 mV, (OUT80 - OUT20)/60 mV; the input pair's V_SD - V_DSsat at 0 V input, through a replica of each pair device held at its operating voltages | gain_vv, pair_vsd_margin_mv |
 | loop | loop broken at OUT (Tian's double injection); phase at unity loop gain, worst of codes 0, 16, 31 with the comparator in reset and latched | pm_deg, ugf_mhz (lowest), gbw_mhz, gm_db |
 | supply | transient, inputs at 50 mV, trim idle, mean supply currents over 5..6 us | iavdd_ma, ivddl_ua |
-| char | AC from AVDD and from both sense inputs together (input-referred, 5/abs(OUT/source)); DC sweep of SNSP | psrr_*, cmrr_*, vin_min/max_mv, vout_min/max_v |
-| trim | per mismatch sample (30, tt): the offset at each of 32 codes at 27, -40 and 125 C, the search through the engine at 27 C, the fused code's offset at each temperature plus the .noise estimate of the decision noise | offset_27_mv, offset_cold_mv, offset_hot_mv, offset_untrimmed_mv, kick_mv, trim_span_*, trim_step_* |
-| top | the whole circuit: the search at the corner, the word fused through FUSE, three periods of the 1 MHz ramp (0 -> 20 mV step, 20 -> 80 mV over 400 ns); error against 0.4 V + 5 V_gen(t - d) over t_edge + 120..400 ns, d in 0..30 ns minimising the peak (scripts/rampfit.tcl) | trim_done, ramp_err_pct, fit_delay_ns, kick_mv |
+| char | .noise at OUT referred to the sense input (an estimate; ngspice has no periodic noise analysis); AC from AVDD and from both sense inputs together (input-referred, 5/abs(OUT/source)); DC sweep of SNSP | noise_100k_nv, noise_1m_nv, noise_rms_uv (10 Hz to 10 MHz), psrr_*, cmrr_*, vin_min/max_mv, vout_min/max_v |
+| trim | per mismatch sample (30, tt): the offset at each of 32 codes at 27 C (one DC sweep of a bench-side code source), the search through the engine at 27 C, then the offset at codes 0, 31 and the trimmed code at -40 and 125 C; the fused code's offset at each temperature plus the .noise estimate of the decision noise, absolute and signed | offset_27_mv, offset_cold_mv, offset_hot_mv (and _signed_mv), offset_untrimmed_mv, kick_mv, trim_span_*, trim_step_*, trim_drift_* |
+| top | the whole circuit: the search at the corner (TRIM_EN from 1.0 to 4.5 us), the word fused through FUSE, three periods of the 1 MHz ramp from 5.5 us (0 -> 20 mV step, 20 -> 80 mV over 400 ns); error against 0.4 V + 5 V_gen(t - d) over t_edge + 120..400 ns, d in 0..30 ns minimising the peak (scripts/rampfit.tcl) | trim_done, ramp_err_pct, fit_delay_ns, kick_mv |
 | model | block simulations give the model's parameters; model and transistors each settle 20 -> 80 mV at codes 0, 16, 31 | settle_err_pct, settle_ns_model |
 | pwrup | both supply orders and an aborted search, from random flop states | see section 5 |
+| netmatch (csa_leaves) | the gain network alone, extracted: 5R over R of each side from an operating point with the pins at their trim levels, and the capacitance at AP and at AN from Im(Y)/w at 1 MHz with every other pin held | ratio_err_pct (the worse side), cap_err_pct |
 | logic | rtl/tb: the engine's self-checking bench around the model, and the Icarus reset test | failures, reset_unknowns |
 | flow | the stock OpenROAD flow of the engine on sg13g2_stdcell, then slack at the slow and fast Liberty corners with a 5% derate | route_violations, setup/hold slack |
 
@@ -170,27 +178,29 @@ ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C); VDDL 1.2 / 1.08 / 1.08 / 1
 <!-- tables: begin -->
 <!-- generated by scripts/tables.tcl from the runs named below; do not edit by hand -->
 
-### Extracted core
+### Extracted leaves
 
-csa_core extracted from its drawn layout (capacitance only), every other leaf its
-schematic with estimated wire loads: `make check` (the CI run) on commit b8afd3b,
-six corners (the trim rows: 30 mismatch samples at tt).
+csa_core, gain_net, stage2 and bias_dist extracted from their drawn layouts
+(capacitance only), cmp_strongarm, ls_up and ls_dn their schematics with estimated
+wire loads, the routes between blocks estimated in the levels above: `make check`
+(the CI run) on commit a63ba87, six corners (the trim rows: 30 mismatch samples at
+tt).
 
 | parameter | figure | min | typical | max | limit | unit | status |
 |---|---|---|---|---|---|---|---|
-| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 40.18 | 54.07 | 71.46 | <= 120 | ns | met |
+| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 40.18 | 54.12 | 71.53 | <= 120 | ns | met |
 | closed-loop gain, 5.00 V/V within 1.5% (extracted core) | gain.gain_vv (6 values) | 4.987 | 4.988 | 4.989 | >= 4.925, <= 5.075 | V/V | met |
-| input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv (30 values) | 0.0587 | 0.2747 | 0.6264 | <= 1.0 | mV | met |
-| input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv (30 values) | 0.0487 | 0.2393 | 0.5249 | <= 1.5 | mV | met |
-| input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv (30 values) | 0.0898 | 0.442 | 0.9967 | <= 1.5 | mV | met |
-| input offset before trim (reported, no limit) | trim.offset_untrimmed_mv (30 values) | -0.8437 | 0.6477 | 1.677 | none | mV | reported |
-| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 71.04 | 78.04 | 83.81 | >= 55 | deg | met |
+| input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv (30 values) | 0.0675 | 0.2888 | 0.6986 | <= 1.0 | mV | met |
+| input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv (30 values) | 0.0453 | 0.281 | 0.5361 | <= 1.5 | mV | met |
+| input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv (30 values) | 0.0673 | 0.4517 | 1.091 | <= 1.5 | mV | met |
+| input offset before trim (reported, no limit) | trim.offset_untrimmed_mv (30 values) | -0.4335 | 0.8304 | 1.745 | none | mV | reported |
+| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 70.93 | 77.86 | 83.62 | >= 55 | deg | met |
 | analog supply current with trim idle | supply.iavdd_ma (tt) | 1.046 | 1.046 | 1.046 | <= 1.4 | mA | met |
 | whole circuit on transistors: the trim search completes | top.trim_done (6 values) | 1 | 1 | 1 | >= 1 |  | met |
-| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0576 | 0.0576 | 0.0576 | <= 2.0 | % | met |
-| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.0422 | 0.0576 | 0.0704 | <= 3.0 | % | met |
-| best-fit delay of the reproduced ramp | top.fit_delay_ns (6 values) | 13 | 18 | 19.7 | <= 30 | ns | met |
-| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 0.57 | 2.213 | 6.396 | <= 10 | % | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0616 | 0.0616 | 0.0616 | <= 2.0 | % | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.0509 | 0.0616 | 0.0684 | <= 3.0 | % | met |
+| best-fit delay of the reproduced ramp | top.fit_delay_ns (6 values) | 12.9 | 17.9 | 19.6 | <= 30 | ns | met |
+| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 0.86 | 1.092 | 5.561 | <= 10 | % | met |
 | failed checks of the trim engine's self-checking bench | logic.failures (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | outputs unknown after reset, in Icarus | logic.reset_unknowns (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | routing violations of the trim engine in the sg13g2_stdcell flow | flow.route_violations (tt) | 0 | 0 | 0 | <= 0 |  | met |
@@ -198,51 +208,54 @@ six corners (the trim rows: 30 mismatch samples at tt).
 | flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2956 | 0.2956 | 0.2956 | >= 0 | ns | met |
 | flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.429 | 9.429 | 9.429 | >= 0 | ns | met |
 | flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1246 | 0.1246 | 0.1246 | >= 0 | ns | met |
-| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 40.18 | 54.07 | 71.46 | <= 80 | ns | met (stretch) |
-| stretch: output slew rate | slew.slew_vus (6 values) | 28.7 | 38.28 | 50.74 | >= 20 | V/us | met (stretch) |
-| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.06257 | 0.08069 | 0.117 | <= 0.25 | mV | met |
+| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 40.18 | 54.12 | 71.53 | <= 80 | ns | met (stretch) |
+| stretch: output slew rate | slew.slew_vus (6 values) | 28.9 | 38.65 | 51.05 | >= 20 | V/us | met (stretch) |
+| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.06203 | 0.07973 | 0.1163 | <= 0.25 | mV | met |
 | R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327 | 476.1 | 590.1 | >= 0 | mV | met |
-| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 39.95 | 53.9 | 71.5 | <= 120 | ns | met |
+| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 40.25 | 54.2 | 71.8 | <= 120 | ns | met |
 | D6, E5: the fuse code at the trim switches after power-up in either order and after an aborted search, from random flop states | pwrup.code_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | E5: the comparator clock low wherever TRIM_EN is low, also after aborting with it high | pwrup.ck_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | D6: what power-up or an abort leaves in OUT, against the same part powered from t = 0 | pwrup.out_shift_mv (6 values) | 0 | 0 | 0 | <= 0.05 | mV | met |
 | D6: AVDD current while VDDL is absent, within the supply row's bound | pwrup.iavdd_pre_ua_a (6 values) | 1024 | 1046 | 1075 | <= 1400 | uA | met |
-| supply rejection at 100 kHz, input-referred (reported) | char.psrr_100k_db (6 values) | 80.66 | 82.95 | 84.84 | none | dB | reported |
-| supply rejection at 1 MHz, input-referred (reported) | char.psrr_1m_db (6 values) | 60.99 | 63.35 | 65.17 | none | dB | reported |
+| input-referred noise density at 100 kHz, an estimate from .noise with the bench's sources (reported) | char.noise_100k_nv (6 values) | 14.2 | 17.01 | 20.9 | none | nV/rtHz | reported |
+| input-referred noise density at 1 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_1m_nv (6 values) | 13.8 | 16.6 | 20.44 | none | nV/rtHz | reported |
+| input-referred noise integrated from 10 Hz to 10 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_rms_uv (6 values) | 44.16 | 53.3 | 66.1 | none | uV | reported |
+| supply rejection at 100 kHz, input-referred (reported) | char.psrr_100k_db (6 values) | 80.72 | 83 | 84.89 | none | dB | reported |
+| supply rejection at 1 MHz, input-referred (reported) | char.psrr_1m_db (6 values) | 61.11 | 63.44 | 65.25 | none | dB | reported |
 | common-mode rejection at 100 kHz with the bench's 50 Ohm / 1 Ohm sources (reported) | char.cmrr_100k_db (6 values) | 56.84 | 57.87 | 59.24 | none | dB | reported |
-| common-mode rejection at 1 MHz with the bench's sources (reported) | char.cmrr_1m_db (6 values) | 56.8 | 57.81 | 59.12 | none | dB | reported |
+| common-mode rejection at 1 MHz with the bench's sources (reported) | char.cmrr_1m_db (6 values) | 56.8 | 57.82 | 59.12 | none | dB | reported |
 | lowest SNSP with the incremental gain within 1% (reported) | char.vin_min_mv (6 values) | -54.96 | -51.25 | -43.46 | none | mV | reported |
-| highest SNSP with the incremental gain within 1% (reported) | char.vin_max_mv (6 values) | 483.4 | 549.7 | 613.6 | none | mV | reported |
+| highest SNSP with the incremental gain within 1% (reported) | char.vin_max_mv (6 values) | 483.4 | 549.7 | 613.5 | none | mV | reported |
 | OUT at the lowest linear input (reported) | char.vout_min_v (6 values) | 0.1283 | 0.1481 | 0.1863 | none | V | reported |
 | OUT at the highest linear input (reported) | char.vout_max_v (6 values) | 2.814 | 3.145 | 3.463 | none | V | reported |
-| VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.0002966 | 0.0002966 | 0.0002966 | none | uA | reported |
-| R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv (30 values) | 0.079 | 0.08075 | 0.0819 | <= 0.25 | mV | met |
-| second review, case 2: correction at code 0 reaches -12 mV (sense input, 27 C) | trim.trim_span_lo_mv (30 values) | -13.72 | -13.38 | -13.19 | <= -12.0 | mV | met |
-| second review, case 2: correction at code 31 reaches +12 mV (sense input, 27 C) | trim.trim_span_hi_mv (30 values) | 12.35 | 12.53 | 12.84 | >= 12.0 | mV | met |
-| second review, case 2: smallest step of the 32-code transfer, 0.8 mV - 1/4 LSB | trim.trim_step_min_mv (30 values) | 0.7833 | 0.8162 | 0.8467 | >= 0.6 | mV | met |
-| second review, case 2: largest step of the 32-code transfer, 0.8 mV + 1/4 LSB | trim.trim_step_max_mv (30 values) | 0.8297 | 0.8415 | 0.8647 | <= 1.0 | mV | met |
+| VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.000317 | 0.000317 | 0.000317 | none | uA | reported |
+| R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv (30 values) | 0.0793 | 0.07985 | 0.0812 | <= 0.25 | mV | met |
+| second review, case 2: correction at code 0 reaches -12 mV (sense input, 27 C) | trim.trim_span_lo_mv (30 values) | -13.75 | -13.43 | -13.23 | <= -12.0 | mV | met |
+| second review, case 2: correction at code 31 reaches +12 mV (sense input, 27 C) | trim.trim_span_hi_mv (30 values) | 12.39 | 12.6 | 12.88 | >= 12.0 | mV | met |
+| second review, case 2: smallest step of the 32-code transfer, 0.8 mV - 1/4 LSB | trim.trim_step_min_mv (30 values) | 0.7946 | 0.8231 | 0.8501 | >= 0.6 | mV | met |
+| second review, case 2: largest step of the 32-code transfer, 0.8 mV + 1/4 LSB | trim.trim_step_max_mv (30 values) | 0.8332 | 0.8486 | 0.8728 | <= 1.0 | mV | met |
 
 ### Schematic
 
-Every leaf as drawn in xschem, csa_core with its schematic wire loads: `make schematic`
-on commit b8afd3b. The trim bench (30 samples) is not part of this run: its rows read
+Every leaf as drawn in xschem, with its estimated wire loads: `make schematic`
+on commit a63ba87. The trim bench (30 samples) is not part of this run: its rows read
 'not run on this source'.
 
 | parameter | figure | min | typical | max | limit | unit | status |
 |---|---|---|---|---|---|---|---|
-| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 38.79 | 53.12 | 71.18 | <= 120 | ns | met |
+| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 38.77 | 53.09 | 71.14 | <= 120 | ns | met |
 | closed-loop gain, 5.00 V/V within 1.5% (extracted core) | gain.gain_vv (6 values) | 4.987 | 4.988 | 4.989 | >= 4.925, <= 5.075 | V/V | met |
 | input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv | | | | <= 1.0 | mV | not run on this source |
 | input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv | | | | <= 1.5 | mV | not run on this source |
 | input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv | | | | <= 1.5 | mV | not run on this source |
 | input offset before trim (reported, no limit) | trim.offset_untrimmed_mv | | | | none | mV | not run on this source |
-| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 71.26 | 78.3 | 84.26 | >= 55 | deg | met |
+| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 71.2 | 78.23 | 84.19 | >= 55 | deg | met |
 | analog supply current with trim idle | supply.iavdd_ma (tt) | 1.046 | 1.046 | 1.046 | <= 1.4 | mA | met |
 | whole circuit on transistors: the trim search completes | top.trim_done (6 values) | 1 | 1 | 1 | >= 1 |  | met |
-| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0605 | 0.0605 | 0.0605 | <= 2.0 | % | met |
-| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.0476 | 0.0605 | 0.0718 | <= 3.0 | % | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0601 | 0.0601 | 0.0601 | <= 2.0 | % | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.047 | 0.0601 | 0.0715 | <= 3.0 | % | met |
 | best-fit delay of the reproduced ramp | top.fit_delay_ns (6 values) | 13 | 18 | 19.7 | <= 30 | ns | met |
-| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 1.212 | 1.368 | 6.496 | <= 10 | % | met |
+| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 1.126 | 1.392 | 6.458 | <= 10 | % | met |
 | failed checks of the trim engine's self-checking bench | logic.failures (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | outputs unknown after reset, in Icarus | logic.reset_unknowns (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | routing violations of the trim engine in the sg13g2_stdcell flow | flow.route_violations (tt) | 0 | 0 | 0 | <= 0 |  | met |
@@ -250,24 +263,27 @@ on commit b8afd3b. The trim bench (30 samples) is not part of this run: its rows
 | flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2956 | 0.2956 | 0.2956 | >= 0 | ns | met |
 | flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.429 | 9.429 | 9.429 | >= 0 | ns | met |
 | flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1246 | 0.1246 | 0.1246 | >= 0 | ns | met |
-| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 38.79 | 53.12 | 71.18 | <= 80 | ns | met (stretch) |
-| stretch: output slew rate | slew.slew_vus (6 values) | 28.75 | 38.32 | 50.76 | >= 20 | V/us | met (stretch) |
-| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.05933 | 0.07693 | 0.09548 | <= 0.25 | mV | met |
-| R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327.1 | 476.1 | 590.1 | >= 0 | mV | met |
-| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 38.55 | 53 | 71.35 | <= 120 | ns | met |
+| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 38.77 | 53.09 | 71.14 | <= 80 | ns | met (stretch) |
+| stretch: output slew rate | slew.slew_vus (6 values) | 28.76 | 38.34 | 50.8 | >= 20 | V/us | met (stretch) |
+| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.05936 | 0.07683 | 0.09519 | <= 0.25 | mV | met |
+| R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327.1 | 476.2 | 590.1 | >= 0 | mV | met |
+| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 38.5 | 53 | 71.3 | <= 120 | ns | met |
 | D6, E5: the fuse code at the trim switches after power-up in either order and after an aborted search, from random flop states | pwrup.code_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | E5: the comparator clock low wherever TRIM_EN is low, also after aborting with it high | pwrup.ck_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | D6: what power-up or an abort leaves in OUT, against the same part powered from t = 0 | pwrup.out_shift_mv (6 values) | 0 | 0 | 0 | <= 0.05 | mV | met |
 | D6: AVDD current while VDDL is absent, within the supply row's bound | pwrup.iavdd_pre_ua_a (6 values) | 1024 | 1046 | 1075 | <= 1400 | uA | met |
-| supply rejection at 100 kHz, input-referred (reported) | char.psrr_100k_db (6 values) | 80.44 | 82.68 | 84.52 | none | dB | reported |
-| supply rejection at 1 MHz, input-referred (reported) | char.psrr_1m_db (6 values) | 60.82 | 63.11 | 64.87 | none | dB | reported |
-| common-mode rejection at 100 kHz with the bench's 50 Ohm / 1 Ohm sources (reported) | char.cmrr_100k_db (6 values) | 56.84 | 57.88 | 59.24 | none | dB | reported |
+| input-referred noise density at 100 kHz, an estimate from .noise with the bench's sources (reported) | char.noise_100k_nv (6 values) | 14.25 | 17.07 | 20.96 | none | nV/rtHz | reported |
+| input-referred noise density at 1 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_1m_nv (6 values) | 13.85 | 16.65 | 20.5 | none | nV/rtHz | reported |
+| input-referred noise integrated from 10 Hz to 10 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_rms_uv (6 values) | 44.32 | 53.47 | 66.27 | none | uV | reported |
+| supply rejection at 100 kHz, input-referred (reported) | char.psrr_100k_db (6 values) | 80.44 | 82.69 | 84.53 | none | dB | reported |
+| supply rejection at 1 MHz, input-referred (reported) | char.psrr_1m_db (6 values) | 60.82 | 63.12 | 64.88 | none | dB | reported |
+| common-mode rejection at 100 kHz with the bench's 50 Ohm / 1 Ohm sources (reported) | char.cmrr_100k_db (6 values) | 56.84 | 57.87 | 59.24 | none | dB | reported |
 | common-mode rejection at 1 MHz with the bench's sources (reported) | char.cmrr_1m_db (6 values) | 56.84 | 57.88 | 59.23 | none | dB | reported |
 | lowest SNSP with the incremental gain within 1% (reported) | char.vin_min_mv (6 values) | -54.96 | -51.25 | -43.46 | none | mV | reported |
-| highest SNSP with the incremental gain within 1% (reported) | char.vin_max_mv (6 values) | 483.3 | 549.7 | 613.6 | none | mV | reported |
+| highest SNSP with the incremental gain within 1% (reported) | char.vin_max_mv (6 values) | 483.4 | 549.8 | 613.4 | none | mV | reported |
 | OUT at the lowest linear input (reported) | char.vout_min_v (6 values) | 0.1283 | 0.1481 | 0.1863 | none | V | reported |
-| OUT at the highest linear input (reported) | char.vout_max_v (6 values) | 2.813 | 3.145 | 3.463 | none | V | reported |
-| VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.0002966 | 0.0002966 | 0.0002966 | none | uA | reported |
+| OUT at the highest linear input (reported) | char.vout_max_v (6 values) | 2.814 | 3.146 | 3.462 | none | V | reported |
+| VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.000317 | 0.000317 | 0.000317 | none | uA | reported |
 | R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv | | | | <= 0.25 | mV | not run on this source |
 | second review, case 2: correction at code 0 reaches -12 mV (sense input, 27 C) | trim.trim_span_lo_mv | | | | <= -12.0 | mV | not run on this source |
 | second review, case 2: correction at code 31 reaches +12 mV (sense input, 27 C) | trim.trim_span_hi_mv | | | | >= 12.0 | mV | not run on this source |
@@ -277,38 +293,40 @@ on commit b8afd3b. The trim bench (30 samples) is not part of this run: its rows
 ### Model
 
 The real-number model (model/csa_model.sv) with its parameters from the block
-simulations of the model bench at each corner (extracted core), against the
-transistors' settling, worst of codes 0, 16 and 31: `make check` on commit b8afd3b.
+simulations of the model bench at each corner (extracted leaves), against the
+transistors' settling, worst of codes 0, 16 and 31: `make check` on commit a63ba87.
 
 | corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | SR (V/us) | settle, model (ns) | settle, transistors (ns) | difference (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.988 | 19.06 | 19.32 | 81.29 | 7.22 | 48.05 | 53.9 | 54.07 | 2.213 |
-| ss_hot | 4.989 | 13.96 | 14.03 | 83.39 | 8.923 | 36.66 | 71.5 | 71.46 | 1.269 |
-| ss_cold | 4.989 | 19.57 | 21.82 | 87 | 8.662 | 45.44 | 63.3 | 63.07 | 4.294 |
-| ff_cold | 4.987 | 24.85 | 24.66 | 77.32 | 5.788 | 60.98 | 39.95 | 40.18 | 0.57 |
-| ff_hot | 4.987 | 17.54 | 16.37 | 74.36 | 5.961 | 48.29 | 43.5 | 43.51 | 6.396 |
-| ff_wcs_cold | 4.989 | 20.64 | 22.87 | 86.18 | 8.662 | 46.62 | 61.3 | 61.17 | 4.975 |
+| tt | 4.988 | 19.02 | 19.18 | 81.1 | 7.208 | 48.29 | 54.2 | 54.12 | 1.092 |
+| ss_hot | 4.989 | 13.92 | 13.94 | 83.21 | 8.908 | 36.8 | 71.8 | 71.53 | 0.86 |
+| ss_cold | 4.989 | 19.55 | 21.64 | 86.79 | 8.647 | 45.66 | 63.4 | 63.09 | 3.033 |
+| ff_cold | 4.987 | 24.83 | 24.49 | 77.13 | 5.777 | 61.45 | 40.25 | 40.18 | 1.243 |
+| ff_hot | 4.987 | 17.5 | 16.28 | 74.24 | 5.949 | 48.56 | 43.9 | 43.53 | 5.561 |
+| ff_wcs_cold | 4.989 | 20.62 | 22.67 | 86.04 | 8.647 | 46.87 | 61.5 | 61.26 | 3.485 |
 
 <!-- tables: end -->
 
 ### Figures beyond the rows
 
-From the char and supply benches of the run named in the extracted-core table (code
+From the char and supply benches of the run named in the extracted-leaves table (code
 16, inputs at 50 mV DC):
 
 <!-- char: begin -->
 <!-- generated by scripts/tables.tcl -->
 
-| corner | PSRR 100 kHz (dB) | PSRR 1 MHz (dB) | CMRR 100 kHz (dB) | CMRR 1 MHz (dB) | input min (mV) | input max (mV) | OUT min (V) | OUT max (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 82.95 | 63.35 | 57.87 | 57.81 | -51.25 | 549.7 | 0.1481 | 3.145 |
-| ss_hot | 80.77 | 61.08 | 59.24 | 59.12 | -43.46 | 484.8 | 0.1863 | 2.821 |
-| ss_cold | 84.58 | 65.17 | 58.47 | 58.4 | -54.76 | 493.5 | 0.1305 | 2.865 |
-| ff_cold | 84.84 | 65.01 | 56.84 | 56.8 | -54.53 | 611.6 | 0.1324 | 3.454 |
-| ff_hot | 80.66 | 60.99 | 56.99 | 56.93 | -44.38 | 483.4 | 0.1831 | 2.814 |
-| ff_wcs_cold | 83.45 | 64.98 | 58.88 | 58.81 | -54.96 | 613.6 | 0.1283 | 3.463 |
+| corner | noise 100 kHz (nV/rtHz) | noise 1 MHz (nV/rtHz) | noise 10 Hz-10 MHz (uV rms) | PSRR 100 kHz (dB) | PSRR 1 MHz (dB) | CMRR 100 kHz (dB) | CMRR 1 MHz (dB) | input min (mV) | input max (mV) | OUT min (V) | OUT max (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 17.01 | 16.6 | 53.3 | 83 | 63.44 | 57.87 | 57.82 | -51.25 | 549.7 | 0.1481 | 3.145 |
+| ss_hot | 20.9 | 20.44 | 66.1 | 80.82 | 61.19 | 59.24 | 59.12 | -43.46 | 484.9 | 0.1863 | 2.821 |
+| ss_cold | 15.3 | 14.92 | 48.01 | 84.62 | 65.25 | 58.47 | 58.4 | -54.76 | 493.6 | 0.1305 | 2.865 |
+| ff_cold | 14.2 | 13.8 | 44.16 | 84.89 | 65.09 | 56.84 | 56.8 | -54.53 | 611.5 | 0.1324 | 3.453 |
+| ff_hot | 19.5 | 19.04 | 61.06 | 80.72 | 61.11 | 56.99 | 56.93 | -44.38 | 483.4 | 0.1831 | 2.814 |
+| ff_wcs_cold | 15.1 | 14.76 | 47.48 | 83.5 | 65.08 | 58.88 | 58.81 | -54.96 | 613.5 | 0.1283 | 3.463 |
 
-Idle VDDL current at tt (supply bench, trim idle, engine's outputs static; the engine's own cells are not in this run): 0.0002966 uA.
+Idle VDDL current at tt (supply bench, trim idle, engine's outputs static; the engine's own cells are not in this run): 0.000317 uA.
+
+Noise: input-referred, an estimate from .noise (ngspice has no periodic noise analysis; the comparator is held in reset), the bench's 50 Ohm sources' own noise included.
 
 Input range: where the incremental gain stays within 1% of its value at 50 mV (SNSP swept, SNSN at 0 V); OUT min and max are OUT at those ends.
 
@@ -345,8 +363,10 @@ device; their shares were not separated); the gain
 network adds 0.20 mV (its ratio mismatch moves the VREF/6 point that the two inputs
 compare); and the draws with every device on spread 1.2 times the groups' root sum
 square, within what 100 draws resolve for two independent sets (the kit's draws are
-not the same device by device when other devices are switched off). On the extracted
-core, the trim bench's 30 samples read 0.56 mV (run named in the table above).
+not the same device by device when other devices are switched off). With the leaves
+extracted, the trim bench's 30 samples read 0.59 mV (run named in the table above);
+the mismatch record (doc/montecarlo.md, `make montecarlo`: 100 further seeds at tt and
+30 at each of the ss and ff process corners) reads 0.53 mV over its 100 tt parts.
 
 The mean offset, +0.62 mV in every draw, is not mismatch: the gain network draws
 VREF/6R = 13.3 uA out of SNSP at 0 V input, and the bench's 50 Ohm source on SNSP
@@ -359,36 +379,41 @@ application's.
 After the trim (27 C) the residual is the quantisation (+-0.4 mV), the comparator's
 mismatch, the kick at the decision and the decision noise (an estimate from .noise,
 as ngspice has no periodic noise analysis), read by rows offset_trimmed_27, _cold and
-_hot.
+_hot. Their spread and tails over 160 further parts, with observed counts beyond each
+limit and their 95% bounds, and two-sided normal fits at -40 and 125 C, are in
+[the mismatch record](montecarlo.md) and its histogram:
+
+![signed trimmed offsets](montecarlo_hist.png)
 
 ## 6. Curves
 
-Each from the run named in the extracted-core table; `make curves` after that run
-(scripts/curves.tcl) wrote them.
+Each from the run named in the extracted-leaves table; `make curves` after that run
+(scripts/curves.tcl and scripts/curves/*.gp, gnuplot) wrote them.
 
 ![step response](step.png)
 
 Step response, 20 -> 80 mV at the sense input, code 16, six corners (settle bench,
-extracted core).
+extracted leaves).
 
 ![loop gain](loop_gain.png) ![loop phase](loop_phase.png)
 
-Loop gain and phase, code 16, comparator in reset (loop bench, extracted core).
+Loop gain and phase, code 16, comparator in reset (loop bench, extracted leaves).
 
 ![trim transfer](trim_transfer.png)
 
-Offset at the sense input against code at -40, 27 and 125 C, one part (trim bench,
-sample 1, extracted core).
+Offset at the sense input against code at 27 C, and at codes 0, 31 and the trimmed
+code at -40 and 125 C, one part (trim bench, sample 1, extracted leaves).
 
 ![offset histogram](offset_hist.png)
 
 Offset before the trim (code 16) and after it (27 C, absolute plus the decision-noise
-estimate) over the 30 parts of the mismatch set (trim bench, extracted core).
+estimate) over the 30 parts of the mismatch set (trim bench, extracted leaves).
+The mismatch record over 160 further parts is doc/montecarlo.md.
 
 ![ramp](ramp.png)
 
 The 1 MHz sense ramp at tt after the trim, third period, against the ideal 0.4 V +
-5 V(gen) (top bench, extracted core).
+5 V(gen) (top bench, extracted leaves).
 
 ## 7. The model
 

@@ -24,12 +24,17 @@ reads the word and blows the fuses. The whole-circuit benches run this sequence
 | step | time (TCLK = 100 ns) | tester action | macro |
 |---|---|---|---|
 | 1 | 0 | RST_N low, TRIM_EN low, TCLK running or stopped | code = FUSE xor 10000 = 16; comparator held in reset |
-| 2 | >= 0.5 us after VDDL is valid | RST_N high | engine idle |
-| 3 | >= 1 us after step 2 | TRIM_EN high | two TCLK edges synchronise it; the search starts on the third edge |
+| 2 | >= 0.2 us after VDDL is valid | RST_N high | engine idle |
+| 3 | >= 0.8 us after step 2 | TRIM_EN high | two TCLK edges synchronise it; the search starts on the third edge |
 | 4 | 33 TCLK edges after TRIM_EN rises (3.3 us) | wait for DONE | each of bits 4..0: set the bit, 4 cycles to settle, one cycle of comparator clock, decision read one cycle later |
 | 5 | DONE high + 50 ns or more | read WORD[4:0] | WORD = code xor 10000, the word to fuse; it changes on the same TCLK edge as DONE, so strobe after DONE, not on its edge |
 | 6 | any time | TRIM_EN low | code = FUSE xor 10000 at once, with no clock; WORD keeps its value until RST_N falls |
 | 7 | after the test | blow the fuses of the 1 bits of WORD | the part then sits at the code found |
+
+The times of steps 2 and 3 are those of the trim and top benches (RST_N at 0.2 us,
+TRIM_EN from 1.0 us, released 0.27 us after DONE), which show the search at every
+corner with the supplies valid from the start; power-up itself (either supply
+first, RST_N low while VDDL rises) is the power-up bench's, datasheet section 3.
 
 The search keeps a bit while OUT is above VREF - 2.0 mV (a higher code lowers OUT);
 the 2.0 mV threshold, half an LSB at OUT, centres the residual offset at about
@@ -47,11 +52,11 @@ TRIM_EN falls against TCLK.
 | 17 | +0.8 mV | 00001 |
 | 31 | +12.0 mV, OUT lowest | 01111 |
 
-The correction is (c - 16) x LSB; the LSB is 0.8 mV nominal at 27 C (0.78 to 0.87 mV
+The correction is (c - 16) x LSB; the LSB is 0.8 mV nominal at 27 C (0.79 to 0.87 mV
 per step over the mismatch set) and follows the input pair's I_D/gm with temperature
 (about -14% at -40 C and +20% at 125 C, trim_drift_cold and trim_drift_hot of sample
-1): the trim bench in the CI run of record (`make check` on commit b8afd3b, extracted
-core, 30 samples at tt). Sign: the offset printed by the benches is (OUT - 0.4 V)/5 with the
+1): the trim bench in the CI run of record (`make check` on commit a63ba87, extracted
+leaves, 30 samples at tt). Sign: the offset printed by the benches is (OUT - 0.4 V)/5 with the
 inputs shorted; the search picks the code whose correction cancels it.
 
 ## Aborting and repeating
@@ -68,5 +73,5 @@ already hold.
   rejected.
 - The offset after fusing can be read at 27 C as (OUT - 0.4 V)/5 with the inputs
   shorted: at most 1.0 mV (row offset_trimmed_27, which includes the comparator's
-  mismatch and the decision-noise estimate; 0.63 mV worst over the 30 samples of the
-  same run, extracted core).
+  mismatch and the decision-noise estimate; 0.70 mV worst over the 30 samples of the
+  same run, extracted leaves; doc/montecarlo.md for 160 further parts).
