@@ -112,7 +112,8 @@ The worst trimmed offsets of the 30 fixed samples moved against the run before
 device changes, and the drawn leaves changed the netlists; the untrimmed spread
 moved with them (sigma 0.59 mV against 0.56). The mismatch record over 160 further parts is
 doc/montecarlo.md (`make montecarlo`, outside CI): 160 parts (100 at tt, 30 at
-each of the ss and ff process corners, on commit 1f9d35c, 44 minutes on 8 cores),
+each of the ss and ff process corners, on commit 1f9d35c, whose trim bench and
+drawn leaves equal those of a63ba87; 44 minutes on 8 cores),
 none beyond a limit: worst 0.68 mV at 27 C (ff), 0.74 mV at -40 C (tt), 1.06 mV at
 125 C (ss); 95% upper bound on the fraction beyond each limit 2.95% at tt (0 of 100)
 and 9.5% at ss and at ff (0 of 30 each). The normal fits of the signed offsets at
