@@ -220,8 +220,11 @@ sweep, its -40 and 125 C figures need codes 0, 31 and the trimmed code only, and
 search deck lost its dead time and its 2 ns maximum step (doc/verification_time.md:
 the profile, and the figures of 5 samples before and after, equal within 0.0001 mV);
 every deck has 1 TOhm from each node to ground, which ended the cold corners' pivot
-searches (the settle deck at sf, -40 C: 11 minutes to 1.2; pwrup at ss_cold: 10.4 to
-3.5); the top and slew decks lost their dead time. The benches that stay long do so
+searches (the settle deck at sf, -40 C: 11 minutes for three codes, 24 s for one after,
+doc/failures.md item 40; pwrup at ss_cold: 10.4 minutes in a whole signoff run of the
+working tree after commit 28e5d90, 3.5 in `signoff sim` at that corner with it);
+the top, slew and settle decks and the model's slew step lost their dead time, with
+equal figures (doc/verification_time.md). The benches that stay long do so
 because of what they judge: the trim bench (30 samples, each a whole search through
 the engine), the model bench (block simulations and a transistor settle at each
 corner, and again under its planted fault), the power-up bench (three supply
