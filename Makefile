@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/trim_engine_cosim.so
 RTL := rtl/trim_engine.sv rtl/trim_engine_cosim.sv
 # drawn leaves (layout/NAME.tcl)
-DRAWN := csa_core gain_net stage2 bias_dist
+DRAWN := csa_core gain_net stage2 bias_dist cmp_strongarm ls_up ls_dn
 LAYOUT := build/layout/csa_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= top
@@ -79,7 +79,8 @@ sim: all
 crossings: all
 	tclsh scripts/crossings.tcl doc/crossings.md
 
-# the committed pictures of the core (outside CI; rsvg-convert from librsvg2-bin)
+# the committed pictures of the core and the drawn leaves (outside CI; rsvg-convert
+# from librsvg2-bin)
 plots: all
 	HOME=$(CURDIR)/build/home xschem -q -x --rcfile $(XSCHEMRC) --preinit 'set dark_colorscheme 0' \
 	  --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/xschem' \
@@ -87,7 +88,7 @@ plots: all
 	rsvg-convert -b white -z 1.2 build/csa_core_schematic.svg -o doc/csa_core_schematic.png
 	klayout -b -r layout/plot.rb -rd gds=$(LAYOUT) -rd out=build/csa_core_layout.png -rd width=1400
 	convert build/csa_core_layout.png -colors 64 doc/csa_core_layout.png
-	for c in gain_net stage2 bias_dist; do \
+	for c in gain_net stage2 bias_dist cmp_strongarm ls_up ls_dn; do \
 	  klayout -b -r layout/plot.rb -rd gds=build/layout/$$c.gds -rd out=build/$${c}_layout.png -rd width=700 && \
 	  convert build/$${c}_layout.png -colors 64 doc/$${c}_layout.png || exit 1; done
 

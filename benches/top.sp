@@ -1,17 +1,9 @@
 erdel-sense top: the whole circuit, trimmed, then reproducing the 1 MHz sense ramp
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-.include $ROOT/design/spice/trim_engine_x.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
-.include $ROOT/benches/fixture.spice
-* RST_N at 0.2 us; the search from 1.0 us ends by 4.3 us (DONE), TRIM_EN falls at 4.5 us
-.param t_rst = 0.2u t_on = 1.0u t_off = 4.5u
-.include $ROOT/benches/trim_sequence.spice
+.include $ROOT/benches/search.spice
 .model trim_engine_cosim_model d_cosim(simulation="$ROOT/build/cosim/trim_engine_cosim.so" delay=0.3n)
 Vgen gen 0 PWL(0 0 5.5u 0 5.502u 0.02 5.9u 0.08 5.902u 0
 + 6.5u 0 6.502u 0.02 6.9u 0.08 6.902u 0
 + 7.5u 0 7.502u 0.02 7.9u 0.08 7.902u 0)
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(vref) v(gen) v(done) v(trim_en) v(ckl) v(dec) v(xdut.ck) v(xdut.dp) v(xdut.dn) v(xdut.xcmp.lop) v(xdut.xcmp.lon) v(c4) v(c3) v(c2) v(c1) v(c0)

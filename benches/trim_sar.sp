@@ -1,16 +1,8 @@
 erdel-sense trim, search: the production trim at 27 C on one mismatch sample
 * run by benches/trim.tcl, which puts the header (corner, seed) and the cells first
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-.include $ROOT/design/spice/trim_engine_x.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
-.include $ROOT/benches/fixture.spice
-* RST_N at 0.2 us; the search from 1.0 us ends by 4.3 us (DONE), TRIM_EN falls at 4.5 us
-.param t_rst = 0.2u t_on = 1.0u t_off = 4.5u
-.include $ROOT/benches/trim_sequence.spice
+.include $ROOT/benches/search.spice
 .model trim_engine_cosim_model d_cosim(simulation="$ROOT/build/cosim/trim_engine_cosim.so" delay=0.3n)
 Vgen gen 0 0
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(vref) v(done) v(ckl) v(c4) v(c3) v(c2) v(c1) v(c0)

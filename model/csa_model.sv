@@ -11,8 +11,13 @@
 // follow from the crossover F_C and the phase margin PM:
 //   a + b = sqrt(Q) sin(phi),  a b = 1 - sqrt(Q) cos(phi),  a = F_C/p, b = F_C/p2,
 //   Q = (1 + (F_C/z)^2) (F_T/F_C)^2,  phi = 90 deg - PM + atan(F_C/z).
-// The integrator's rate is SR tanh(w_t e / SR) (the input pair's transfer), and
-// OUT stays within V_OL..V_OH.
+// The integrator's rate is SR tanh(w_t e / SR), the input pair's transfer, with SR
+// the large-signal slew rate of that direction (SR_RISE for e > 0, SR_FALL below).
+// Saturation: OUT, and every state that reaches it, stays within V_OL..V_OH, while
+// the integrator x runs on past the rail, as the first stage's output OUT1 does
+// while stage 2 is pinned, by at most SR T_SAT: leaving a rail then waits until x
+// has come back to it, T_SAT after the deepest saturation (OUT1's excursion over
+// its slew rate with OUT held).
 
 `timescale 1ns / 1ps
 
@@ -26,9 +31,12 @@ module csa_model #(
     parameter real FC_CODE  = 0.0,     // relative change of F_C per code step
     parameter real PM_CODE  = 0.0,     // change of PM per code step, deg
     parameter real TAU_F_NS = 7.2,     // feedback network, 5 R C_f
-    parameter real SR_VUS   = 48.0,    // slew rate, V/us
+    parameter real SR_RISE_VUS = 85.0, // slew rate, rising, V/us
+    parameter real SR_FALL_VUS = 120.0,// slew rate, falling, V/us
     parameter real V_OL     = 0.02,    // output swing, low
     parameter real V_OH     = 2.9,     // output swing, high
+    parameter real T_SAT_L_NS = 0.0,   // recovery delay from the low rail, deepest
+    parameter real T_SAT_H_NS = 0.0,   // recovery delay from the high rail, deepest
     // offset and trim, at the sense input
     parameter real VOS_MV   = 0.0,     // untrimmed offset (at code 16)
     parameter real LSB_MV   = 0.8,     // trim step at 27 C
@@ -108,8 +116,17 @@ module csa_model #(
     code_set = c;
   endtask
 
-  // states: filtered input, integrator, lead, output
-  real vs_f, x, w, vo, u, dx, vos;
+  function automatic real clip(input real a, input real lo, input real hi);
+    return (a > hi) ? hi : ((a < lo) ? lo : a);
+  endfunction
+
+  // the integrator's reach past the rails
+  localparam real X_LO = V_OL - SR_RISE_VUS * T_SAT_L_NS * 1e-3;
+  localparam real X_HI = V_OH + SR_FALL_VUS * T_SAT_H_NS * 1e-3;
+
+  // states: filtered input, integrator, lead, output; xc, the integrator as stage 2
+  // passes it (within the swing)
+  real vs_f, x, xc, xc_o, w, vo, u, dx, vos, sr;
   bit  started = 0;
   logic [4:0] code_m = 5'd16;   // the code applied: the engine's, the last known while unknown
 
@@ -120,21 +137,22 @@ module csa_model #(
     vos = (VOS_MV - ($itor(code_m) - 16.0) * lsb_t()) * 1e-3;
     if (!started) begin                      // start at the DC solution
       vs_f = snsp - snsn;
-      x  = vref + G * (vs_f + vos);
-      if (x > V_OH) x = V_OH;
-      if (x < V_OL) x = V_OL;
+      x  = clip(vref + G * (vs_f + vos), V_OL, V_OH);
+      xc = x;
       w  = x;
       vo = x;
       started = 1;
     end
     vs_f = vs_f + (snsp - snsn - vs_f) * DT_NS / TAU_F_NS;
     u    = vref + G * (vs_f + vos);
-    dx   = SR_VUS * 1e6 * tanh(wt * (u - vo) / (SR_VUS * 1e6));
-    x    = x + dx * DT;
-    if (x > V_OH) x = V_OH;
-    if (x < V_OL) x = V_OL;
-    w    = w + (p * (x - w) + p / z * dx) * DT;
-    vo   = vo + p2 * (w - vo) * DT;
+    sr   = ((u > vo) ? SR_RISE_VUS : SR_FALL_VUS) * 1e6;
+    dx   = sr * tanh(wt * (u - vo) / sr);
+    x    = clip(x + dx * DT, X_LO, X_HI);
+    // the lead sees the change that passes the rails, not the integrator's rate
+    xc_o = xc;
+    xc   = clip(x, V_OL, V_OH);
+    w    = clip(w + (p * (xc - w) + p / z * (xc - xc_o) / DT) * DT, V_OL, V_OH);
+    vo   = clip(vo + p2 * (w - vo) * DT, V_OL, V_OH);
     out  = vo;
   end
 

@@ -1,5 +1,6 @@
-# model.tcl: the model bench (row model_agreement), the model against the transistors
-# on 1% settling at codes 0, 16 and 31 (datasheet, section 7)
+# model.tcl: the model bench (rows model_agreement, model_recovery, model_swing), the
+# model against the transistors on 1% settling at codes 0, 16 and 31 and on the
+# recovery from each rail (datasheet, section 7)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set tool model.tcl
@@ -8,7 +9,7 @@ source [file join $root scripts deck.tcl]
 # parameters from the blocks
 set deck [make_deck model/blocks.sp ""]
 set r [run_deck $deck]
-foreach k {gain_vv vol_v voh_v tau_f_ns sr_vus} { set b($k) [need $r $k $deck] }
+foreach k {gain_vv vol_v voh_v tau_f_ns sr_rise_vus sr_fall_vus t_sat_l_ns t_sat_h_ns} { set b($k) [need $r $k $deck] }
 foreach c {0 16 31} {
     foreach k {ft_mhz fc_mhz pm_deg} { set b($k,$c) [need $r ${k}_code$c $deck] }
 }
@@ -21,9 +22,12 @@ set par [dict create \
     FC_CODE  [expr {($b(fc_mhz,31) - $b(fc_mhz,0)) / 31.0 / $b(fc_mhz,16)}] \
     PM_CODE  [expr {($b(pm_deg,31) - $b(pm_deg,0)) / 31.0}] \
     TAU_F_NS $b(tau_f_ns) \
-    SR_VUS   $b(sr_vus) \
+    SR_RISE_VUS $b(sr_rise_vus) \
+    SR_FALL_VUS $b(sr_fall_vus) \
     V_OL     $b(vol_v) \
-    V_OH     $b(voh_v)]
+    V_OH     $b(voh_v) \
+    T_SAT_L_NS $b(t_sat_l_ns) \
+    T_SAT_H_NS $b(t_sat_h_ns)]
 set fh [open [file join $dir csa_model_params.txt] w]
 dict for {k v} $par {
     puts [format "model_%s = %.6g" [string tolower $k] $v]
@@ -31,18 +35,25 @@ dict for {k v} $par {
 }
 close $fh
 
-# the model's step
-set args {}
-dict for {k v} $par { lappend args -P step_tb.$k=$v }
-set sim [file join $dir step_tb.vvp]
-if {[catch {exec iverilog -g2012 -s step_tb -o $sim {*}$args \
-        [file join $root model step_tb.sv] [file join $root model csa_model.sv] \
-        [file join $root rtl trim_engine.sv] 2>@1} msg]} {
-    if {![file exists $sim]} { puts stderr "$tool: iverilog failed: $msg"; exit 1 }
+# runs the model's bench tb (model/TB.sv) with the parameters; returns what it printed
+proc run_model {tb} {
+    global par dir root tool
+    set args {}
+    dict for {k v} $par { lappend args -P $tb.$k=$v }
+    set sim [file join $dir $tb.vvp]
+    if {[catch {exec iverilog -g2012 -s $tb -o $sim {*}$args \
+            [file join $root model $tb.sv] [file join $root model csa_model.sv] \
+            [file join $root rtl trim_engine.sv] 2>@1} msg]} {
+        if {![file exists $sim]} { puts stderr "$tool: iverilog failed: $msg"; exit 1 }
+    }
+    if {[catch {exec vvp -n $sim} text]} { puts stderr "$tool: vvp failed: $text"; exit 1 }
+    set m [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] { dict set m $k $v }
+    return $m
 }
-if {[catch {exec vvp -n $sim} text]} { puts stderr "$tool: vvp failed: $text"; exit 1 }
-set m [dict create]
-foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] { dict set m $k $v }
+
+# the model's step
+set m [run_model step_tb]
 
 # the transistors' step
 set deck [make_deck benches/settle.sp ""]
@@ -60,3 +71,19 @@ foreach c {0 16 31} {
 puts [format "settle_ns_model = %.3f" [need $m settle_ns step_tb]]
 puts [format "settle_ns_tran = %.3f" [need $t settle_ns $deck]]
 puts [format "settle_err_pct = %.3f" $err]
+
+# the rails: the model and the transistors into each rail and out again
+set m [run_model rails_tb]
+set deck [make_deck model/rails.sp ""]
+set t [run_deck $deck {t1 t2 t3 t4}]
+set err 0.0
+foreach k {hi lo} {
+    set rm [need $m recovery_${k}_ns rails_tb]
+    set rt [need $t recovery_${k}_ns $deck]
+    set e [expr {abs($rm - $rt) / $rt * 100.0}]
+    puts [format "recovery_%s_ns_model = %.3f" $k $rm]
+    puts [format "recovery_%s_ns_tran = %.3f" $k $rt]
+    if {$e > $err} { set err $e }
+}
+puts [format "recovery_err_pct = %.3f" $err]
+puts [format "swing_excess_mv = %.4f" [need $m swing_excess_mv rails_tb]]

@@ -10,7 +10,8 @@ module records_tb #(
     parameter real F_C_MHZ  = 19.3,
     parameter real PM_DEG   = 81.3,
     parameter real TAU_F_NS = 7.2,
-    parameter real SR_VUS   = 48.0,
+    parameter real SR_RISE_VUS = 85.0,
+    parameter real SR_FALL_VUS = 120.0,
     parameter real V_OL     = 0.02,
     parameter real V_OH     = 2.9,
     parameter real VOS_MV   = 0.0,
@@ -25,22 +26,22 @@ module records_tb #(
 
   // trim transfer at the three temperatures, DC transfer at 27 C
   csa_model #(.G(G), .F_T_MHZ(F_T_MHZ), .F_C_MHZ(F_C_MHZ), .PM_DEG(PM_DEG),
-      .TAU_F_NS(TAU_F_NS), .SR_VUS(SR_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
+      .TAU_F_NS(TAU_F_NS), .SR_RISE_VUS(SR_RISE_VUS), .SR_FALL_VUS(SR_FALL_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
       .LSB_MV(LSB_MV), .A_HOT(A_HOT), .A_COLD(A_COLD), .TEMP(-40.0))
     u_cold (.snsp(0.0), .snsn(0.0), .vref(0.4), .out(out_cold), .tclk(1'b0), .rst_n(1'b1),
       .trim_en(1'b0), .fuse(fuse), .word(), .done());
   csa_model #(.G(G), .F_T_MHZ(F_T_MHZ), .F_C_MHZ(F_C_MHZ), .PM_DEG(PM_DEG),
-      .TAU_F_NS(TAU_F_NS), .SR_VUS(SR_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
+      .TAU_F_NS(TAU_F_NS), .SR_RISE_VUS(SR_RISE_VUS), .SR_FALL_VUS(SR_FALL_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
       .LSB_MV(LSB_MV), .A_HOT(A_HOT), .A_COLD(A_COLD), .TEMP(27.0))
     u_27 (.snsp(0.0), .snsn(0.0), .vref(0.4), .out(out_27), .tclk(1'b0), .rst_n(1'b1),
       .trim_en(1'b0), .fuse(fuse), .word(), .done());
   csa_model #(.G(G), .F_T_MHZ(F_T_MHZ), .F_C_MHZ(F_C_MHZ), .PM_DEG(PM_DEG),
-      .TAU_F_NS(TAU_F_NS), .SR_VUS(SR_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
+      .TAU_F_NS(TAU_F_NS), .SR_RISE_VUS(SR_RISE_VUS), .SR_FALL_VUS(SR_FALL_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
       .LSB_MV(LSB_MV), .A_HOT(A_HOT), .A_COLD(A_COLD), .TEMP(125.0))
     u_hot (.snsp(0.0), .snsn(0.0), .vref(0.4), .out(out_hot), .tclk(1'b0), .rst_n(1'b1),
       .trim_en(1'b0), .fuse(fuse), .word(), .done());
   csa_model #(.G(G), .F_T_MHZ(F_T_MHZ), .F_C_MHZ(F_C_MHZ), .PM_DEG(PM_DEG),
-      .TAU_F_NS(TAU_F_NS), .SR_VUS(SR_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
+      .TAU_F_NS(TAU_F_NS), .SR_RISE_VUS(SR_RISE_VUS), .SR_FALL_VUS(SR_FALL_VUS), .V_OL(V_OL), .V_OH(V_OH), .VOS_MV(VOS_MV),
       .LSB_MV(LSB_MV), .A_HOT(A_HOT), .A_COLD(A_COLD), .TEMP(27.0))
     u_dc (.snsp(snsp), .snsn(0.0), .vref(0.4), .out(out_dc), .tclk(1'b0), .rst_n(1'b1),
       .trim_en(1'b0), .fuse(5'b00000), .word(), .done());

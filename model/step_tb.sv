@@ -12,9 +12,12 @@ module step_tb #(
     parameter real PM_DEG   = 80.0,
     parameter real PM_CODE  = 0.0,
     parameter real TAU_F_NS = 7.3,
-    parameter real SR_VUS   = 40.0,
+    parameter real SR_RISE_VUS = 85.0,
+    parameter real SR_FALL_VUS = 120.0,
     parameter real V_OL     = 0.05,
-    parameter real V_OH     = 2.5
+    parameter real V_OH     = 2.5,
+    parameter real T_SAT_L_NS = 0.0,
+    parameter real T_SAT_H_NS = 0.0
 );
 
   localparam real T0 = 1000.0;   // ns
@@ -31,8 +34,8 @@ module step_tb #(
   for (genvar i = 0; i < 3; i++) begin : g_part
     csa_model #(
         .G(G), .F_T_MHZ(F_T_MHZ), .FT_CODE(FT_CODE), .F_C_MHZ(F_C_MHZ), .FC_CODE(FC_CODE), .PM_DEG(PM_DEG),
-        .PM_CODE(PM_CODE), .TAU_F_NS(TAU_F_NS), .SR_VUS(SR_VUS),
-        .V_OL(V_OL), .V_OH(V_OH)
+        .PM_CODE(PM_CODE), .TAU_F_NS(TAU_F_NS), .SR_RISE_VUS(SR_RISE_VUS), .SR_FALL_VUS(SR_FALL_VUS),
+        .V_OL(V_OL), .V_OH(V_OH), .T_SAT_L_NS(T_SAT_L_NS), .T_SAT_H_NS(T_SAT_H_NS)
     ) u_model (
         .snsp(snsp), .snsn(0.0), .vref(0.4), .out(out[i]),
         .tclk(1'b0), .rst_n(1'b1), .trim_en(1'b0), .fuse(fuse[i]),

@@ -12,6 +12,7 @@ xls1  C1 T1 TB1 VDDL AVDD VSS ls_up
 xls0  C0 T0 TB0 VDDL AVDD VSS ls_up
 xlsck CKL CK CKB VDDL AVDD VSS ls_up
 xcmp  OUT VREF CK DP DN PB AVDD VSS cmp_strongarm
+xrtt  OUT VREF CK VSS trim_routes
 xlsd  DP DN DEC VDDL VSS ls_dn
 .ends csa_analog
 
@@ -24,3 +25,11 @@ XCWN AN VSS cparasitic C=20f
 * OUT to the comparator and the pin
 XCWO OUT VSS cparasitic C=50f
 .ends csa_routes
+
+* the trim path's routes (estimates until the macro is assembled): OUT and VREF to
+* the comparator's inputs, the clock from its shifter
+.subckt trim_routes INP INN CK VSS
+XCWINP INP VSS cparasitic C=20f
+XCWINN INN VSS cparasitic C=20f
+XCWCK  CK  VSS cparasitic C=20f
+.ends trim_routes

@@ -24,11 +24,6 @@ N 40 0 1040 0 {}
 N 40 760 5440 760 {}
 N 40 80 340 80 {}
 N 40 280 160 280 {}
-C {sg13g2_pr/cap_cpara.sym} 80 340 0 0 {name=CWINP model=cparasitic C=20f spiceprefix=X}
-N 80 280 80 310 {}
-N 80 370 80 760 {}
-T {wire from OUT,
-~150 um} 65 345 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 80 0 0 {name=MTAIL w=10u l=2u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
 N 380 0 380 50 {}
 N 380 50 380 80 {}
@@ -52,12 +47,6 @@ N 560 250 560 280 {}
 T {same as MIP,
 common-centroid} 540 318 0 1 0.2 0.2 {}
 N 600 280 800 280 {}
-C {sg13g2_pr/cap_cpara.sym} 720 340 0 0 {name=CWINN model=cparasitic C=20f spiceprefix=X}
-N 720 280 720 310 {}
-N 720 370 720 450 {}
-C {devices/lab_pin.sym} 720 450 1 0 {name=l3 sig_type=std_logic lab=VSS}
-T {wire from VREF,
-~150 um} 735 365 0 0 0.2 0.2 {}
 N 200 310 200 390 {}
 N 200 390 200 420 {}
 C {devices/lab_wire.sym} 200 360 0 0 {name=l4 sig_type=std_logic lab=cp}
@@ -85,18 +74,10 @@ T {same as RLP,
 interdigitated} 545 665 0 1 0.2 0.2 {}
 N 200 500 880 500 {}
 C {devices/lab_wire.sym} 760 500 0 0 {name=l8 sig_type=std_logic lab=dp}
-C {sg13g2_pr/cap_cpara.sym} 400 560 0 0 {name=CWDP model=cparasitic C=5f spiceprefix=X}
-N 400 500 400 530 {}
-N 400 590 400 760 {}
-T {wire: preamp out} 415 600 0 0 0.2 0.2 {}
 N 560 580 1100 580 {}
 N 1100 580 1100 500 {}
 N 1100 500 1120 500 {}
 C {devices/lab_wire.sym} 760 580 0 0 {name=l9 sig_type=std_logic lab=dn}
-C {sg13g2_pr/cap_cpara.sym} 680 640 0 1 {name=CWDN model=cparasitic C=5f spiceprefix=X}
-N 680 580 680 610 {}
-N 680 670 680 760 {}
-T {wire: preamp out} 665 670 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 360 0 0 {name=MTAIL2 w=10u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1040 0 1040 330 {}
 N 1040 330 1040 360 {}
@@ -121,28 +102,15 @@ C {sg13g2_pr/rppd.sym} 920 650 0 0 {name=RKP w=1u l=269u model=rppd body=VSS spi
 N 920 680 920 760 {}
 T {load 70 kOhm: 0.35 V CM,
 gain ~8} 935 695 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 860 650 0 1 {name=CWEP model=cparasitic C=5f spiceprefix=X}
-N 860 620 920 620 {}
-N 860 680 860 760 {}
-T {wire: stage-2 out} 845 690 0 1 0.2 0.2 {}
 N 1160 530 1160 620 {}
 C {sg13g2_pr/rppd.sym} 1160 650 0 0 {name=RKN w=1u l=269u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1160 680 1160 760 {}
 T {same as RKP} 1175 695 0 0 0.2 0.2 {}
-N 1160 580 1320 580 {}
+N 1160 580 1280 580 {}
 N 1280 580 1280 240 {}
 N 1280 240 2720 240 {}
 C {devices/lab_wire.sym} 1500 240 0 0 {name=l13 sig_type=std_logic lab=en}
-C {sg13g2_pr/cap_cpara.sym} 1320 640 0 0 {name=CWEN model=cparasitic C=5f spiceprefix=X}
-N 1320 580 1320 610 {}
-N 1320 670 1320 760 {}
-T {wire: stage-2 out} 1335 670 0 0 0.2 0.2 {}
 N 1500 510 1600 510 {}
-C {sg13g2_pr/cap_cpara.sym} 1540 570 0 1 {name=CWCK model=cparasitic C=20f spiceprefix=X}
-N 1540 510 1540 540 {}
-N 1540 600 1540 760 {}
-T {wire: CK from ls_up,
-~150 um} 1525 605 0 1 0.2 0.2 {}
 N 1580 320 2060 320 {}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l14 sig_type=std_logic lab=avdd_sw}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 400 0 0 {name=MCK1P w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -189,11 +157,6 @@ N 2000 620 2020 620 {}
 N 2060 430 2060 590 {}
 N 2060 510 2220 510 {}
 C {devices/lab_pin.sym} 2220 510 2 0 {name=l17 sig_type=std_logic lab=ckb}
-C {sg13g2_pr/cap_cpara.sym} 2140 570 0 0 {name=CWCKB model=cparasitic C=10f spiceprefix=X}
-N 2140 510 2140 540 {}
-N 2140 600 2140 760 {}
-T {wire: ckb to tail
-and resets} 2155 605 0 0 0.2 0.2 {}
 N 2300 0 5440 0 {}
 C {devices/lab_wire.sym} 2360 0 0 0 {name=l18 sig_type=std_logic lab=avdd_sw}
 C {sg13g2_pr/rppd.sym} 2240 -40 0 0 {name=RSW w=2u l=1.9u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}

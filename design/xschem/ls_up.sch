@@ -63,10 +63,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 700 360 0 0 {name=MN2 w=6u l=0.45u ng=1 m=1 model
 N 720 360 720 390 {}
 N 720 390 720 560 {}
 T {same as MN1} 740 398 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 270 0 1 {name=CWX model=cparasitic C=2f spiceprefix=X}
-N 840 210 840 240 {}
-N 840 300 840 560 {}
-T {wire: internal} 825 292 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 100 0 0 {name=MBOP w=5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 960 0 960 70 {}
 N 960 70 960 100 {}
@@ -83,10 +79,6 @@ N 960 130 960 330 {}
 N 960 230 1080 230 {}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l4 sig_type=std_logic lab=y}
 N 1200 230 1340 230 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 290 0 1 {name=CWY model=cparasitic C=2f spiceprefix=X}
-N 1260 230 1260 260 {}
-N 1260 320 1260 560 {}
-T {wire: internal} 1245 330 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 100 0 0 {name=MBBP w=5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1400 0 1400 70 {}
 N 1400 70 1400 100 {}

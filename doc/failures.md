@@ -279,3 +279,35 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     code's sign (ss_cold clean, ff_wcs_cold falls back once), itl1 = 400 or 100 gmin
     and source steps (no better, slower). Standing: the note stays, and the row's
     worst figure is the reset cases' anyway; not mended.
+42. **The search bench at +6.0 mV does not see every stuck code shifter (signoff sim
+    of benches/sar.sp at tt on scratch copies of the tree, each with one edit to
+    design/spice/csa_analog.spice; leaves other than csa_core, gain_net, stage2 and
+    bias_dist still schematics; the unedited part trims to code 24 and reads 0.079
+    mV).** What the bench was written for holds: ls_dn's output held low (DEC tied to
+    VSS through 1 Ohm) leaves code 0 and 20.00 mV; the MSB shifter's input held low
+    (xls4's IN on VSS) leaves code 31 applied as 15 and 7.44 mV. But +6.0 mV needs
+    code 24 (11000): bit 3's shifter held high reads 0.079 mV (the search wanted the
+    bit set anyway), and held low reads 0.755 mV, under the 1.0 mV row, because the
+    search makes up for it with bits 2..0 (code 31 applied as 23, one step short of
+    24). Cause: one held input exercises each bit one way only, and a binary search
+    can stand in for a missing bit with the bits below it, less one step. Not
+    mended, since the rows and their +6.0 mV are the specification's; the trim
+    bench's 30 samples, which trim to codes 14 to 20 and so use bits 0 to 4 both
+    ways, and the power-up bench (the fuse code at the switches) cover the other
+    shifter states. Listed in doc/design_review.rst under F3.
+43. **The real-number model left its swing at the rails and left a rail too soon
+    (the rails bench, model/rails_tb.sv against model/rails.sp, tt, on the
+    parameters of model/blocks.sp at tt; leaves other than csa_core, gain_net,
+    stage2 and bias_dist still schematics).** With the model as it was, a 100 ns
+    spike of SNSP to 0.6 V and 400 ns at -0.1 V took its states to 3.333 V and
+    -0.033 V, 51 and 56 mV past V_OH (3.282 V) and V_OL (0.024 V): the lead state w
+    took the integrator's rate while the integrator sat clamped. It then recovered in
+    87.6 and 56.4 ns against the transistors' 102.0 and 69.6 ns (14% and 19% short),
+    because the transistors stay pinned until the first stage has slewed OUT1 back
+    from near its rail. Fixed in model/csa_model.sv: the lead takes the change that
+    passes the rails, every state is clipped to V_OL..V_OH, and the integrator runs
+    on past a rail by at most SR T_SAT, where T_SAT is OUT1's time to come back from
+    400 ns at each rail to where OUT leaves it, measured in model/blocks.sp at the
+    corner (8.7 ns high, 12.2 ns low at tt). After: 96.3 and 64.5 ns (5.6% and 7.4%
+    short), no state past the swing. Held by the rows model_recovery and model_swing
+    at every corner.
