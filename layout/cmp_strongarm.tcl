@@ -328,16 +328,27 @@ r m3 [expr {$xa-5.5}] 132.4 [expr {$xa-4.5}] [expr {$yav+1.4}]
 
 # switching side: CK buffer, latch, SR latch, outputs
 # nmos row (tops at ynt) over the VSS rail, pmos row (bottoms at ypb) under the well ties;
-# between them one m3 track a net; gate stubs (m1) jog to a free lane for their vias
+# between them m3 tracks; gate stubs (m1) jog to a free lane for their vias
 set ynt 7.0
 set ypb 22.4
-set tracks {CK ck1 ck2 ckb xp xn lop lon ss en ep spb rnb q qb OUTP OUTN}
-proc ty {net} {global tracks; expr {8.3 + 0.8 * [lsearch -exact $tracks $net]}}
-foreach n $tracks {set tx($n) {}}
+set xl 132.0
+# track slots: a pair of the latch shares one slot, left and right of the axis xl;
+# lop and lon take slots 3 and 4 and cross over at the axis, so each half mirrors the
+# other, and again at xc midway along their run to the reset inverters
+array set slot {CK 0 ckb 1 ck1 2 ck2 3 xp 2 xn 2 en 5 ep 5 ss 6 spb 8 rnb 9 q 10 qb 11 OUTP 12 OUTN 13}
+set xc 155.25
+proc ty {net {x ""}} {
+    global slot xl xc
+    if {$net in {lop lon}} {
+        set k [expr {($net eq "lop") == ($x < $xl || $x > $xc) ? 3 : 4}]
+    } else {set k $slot($net)}
+    expr {8.3 + 0.8 * $k}
+}
+foreach n {CK ck1 ck2 ckb xp xn lop lon ss en ep spb rnb q qb OUTP OUTN} {set tx($n) {}}
 # via1 on a stripe and m2 from it to a track (or to y2 if given)
 proc dline {x net kind w {y2 ""}} {
     global ynt ypb tx
-    set t [ty $net]
+    set t [ty $net $x]
     set h [expr {min($w - 0.4, 1.5)}]
     if {$kind eq "p"} {
         via 1 [expr {$x-0.1}] [expr {$ypb+0.2}] [expr {$x+0.1}] [expr {$ypb+0.2+$h}]
@@ -354,7 +365,7 @@ proc dline {x net kind w {y2 ""}} {
 # m1 gate stub from a pmos (p), nmos (n) or both (pn) gate at x1..x2 to the lane xl
 proc gline {x1 x2 net kind xl} {
     global ynt ypb tx
-    set t [ty $net]
+    set t [ty $net $xl]
     set ya [expr {$kind eq "p" ? $t - 0.16 : $ynt + 0.14}]
     set yb [expr {$kind eq "n" ? $t + 0.16 : $ypb - 0.14}]
     r m1 $x1 $ya $x2 $yb
@@ -414,7 +425,6 @@ foreach sp {-0.78 0.78} sn {-0.83 0.83} {
 gline [expr {$cx-0.62}] [expr {$cx-0.21}] ck2 pn [expr {$cx-1.73}]
 
 # latch about xl: ML1 ML3 | MLT | ML4 ML2 (pmos), MR1 ML5 | MR3 MR4 | ML6 MR2 (nmos)
-set xl 132.0
 foreach s {-1 1} g {en ep} x {xp xn} lo {lop lon} li {lon lop} {
     # ML1 / ML2: source ss at the ends, drain x in the middle, over MR1 / MR2
     set c1 [expr {$xl + $s * 11.5}]
@@ -449,13 +459,17 @@ foreach s {-1 1} g {en ep} x {xp xn} lo {lop lon} li {lon lop} {
     set xt [expr {$xl + $s * 9.6}]
     stack 1 2 [expr {$xt-0.3}] 31.1 [expr {$xt+0.3}] 31.9
     r m3 [expr {$xt-0.36}] 31.04 [expr {$xt+0.36}] 34.8
-    # en / ep: m4 drop from the preamp's m5 line onto the lane
+    # en / ep: m4 drop from the preamp's m5 line onto the lane, both to the upper line
     set xg [expr {$c1-$s*3.28}]
     set ym [expr {$g eq "ep" ? 40.0 : 42.0}]
     via 3 [expr {$xg-0.1}] [expr {[ty $g]-0.1}] [expr {$xg+0.1}] [expr {[ty $g]+0.1}]
-    r m4 [expr {$xg-0.5}] [expr {[ty $g]-0.16}] [expr {$xg+0.5}] [expr {$ym+0.5}]
+    r m4 [expr {$xg-0.5}] [expr {[ty $g]-0.16}] [expr {$xg+0.5}] 42.5
     via 4 [expr {$xg-0.4}] [expr {$ym-0.4}] [expr {$xg+0.4}] [expr {$ym+0.4}]
-    r m5 [expr {min($xg,$xm5($g))-0.5}] [expr {$ym-0.5}] [expr {max($xg,$xm5($g))+0.5}] [expr {$ym+0.5}]
+    set xm4($g) $xg
+}
+# the two m5 lines of equal length, each crossing the other's drops
+foreach g {ep en} ym {40.0 42.0} {
+    r m5 [expr {min($xm5(ep),$xm5(en))-0.5}] [expr {$ym-0.5}] [expr {max($xm4(ep),$xm4(en))+0.5}] [expr {$ym+0.5}]
 }
 # MLT: source avdd_sw, drain ss, gate ckb joined to MR3 / MR4 gates
 put $p_lt $xl $ypb b
@@ -475,12 +489,31 @@ inv 164.0 $p_25 2.5 $n_1 1 lon rnb
 inv 167.0 $p_5 5 $n_2 2 qb OUTP
 inv 170.0 $p_5 5 $n_2 2 q OUTN
 set xe 174.0
-foreach n $tracks {
+# tracks: nets that pass the latch span it whole (xl +- 15.5)
+foreach n {CK ck1 ck2 ckb xp xn ss en ep spb rnb q qb OUTP OUTN} {
     if {[llength $tx($n)] == 0} continue
     set x1 [expr {[tcl::mathfunc::min {*}$tx($n)]-0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$tx($n)]+0.3}]
     if {$n in {CK OUTP OUTN}} {set x2 $xe}
+    if {$n eq "ckb"} {set x2 [expr {$xl+15.5}]}
     r m3 $x1 [expr {[ty $n]-0.2}] $x2 [expr {[ty $n]+0.2}]
+}
+# lop / lon: both from the latch's left end to the reset inverter, crossing at xl and xc
+# (the lower-left net climbs on m3, the other jumps on m4)
+set y1 [ty lop 0]
+set y2 [ty lon 0]
+set x1 [expr {$xl-15.5}]
+set x2 [expr {[tcl::mathfunc::max {*}$tx(lop) {*}$tx(lon)]+0.3}]
+foreach xa0 [list $x1 $xl $xc] xb0 [list $xl $xc $x2] k {0 1 1} {
+    r m3 [expr {$xa0+0.8*$k}] [expr {$y1-0.2}] [expr {min($xb0+0.5,$x2)}] [expr {$y1+0.2}]
+    r m3 [expr {$xa0+0.1*$k}] [expr {$y2-0.2}] [expr {min($xb0-0.2,$x2)}] [expr {$y2+0.2}]
+}
+foreach x [list $xl $xc] {
+    r m3 [expr {$x+0.1}] [expr {$y1-0.2}] [expr {$x+0.5}] [expr {$y2+0.2}]
+    via 3 [expr {$x-0.55}] [expr {$y2-0.1}] [expr {$x-0.35}] [expr {$y2+0.1}]
+    r m4 [expr {$x-0.65}] [expr {$y2-0.2}] [expr {$x+1.3}] [expr {$y2+0.2}]
+    r m4 [expr {$x+0.9}] [expr {$y1-0.2}] [expr {$x+1.3}] [expr {$y2+0.2}]
+    via 3 [expr {$x+1.0}] [expr {$y1-0.1}] [expr {$x+1.2}] [expr {$y1+0.1}]
 }
 # avdd_sw wells and ties (m2 rail), VSS rail
 foreach {w1 w2} {106.34 114.55  130.04 133.96  149.84 171.16} {

@@ -113,8 +113,8 @@ echo "sr_fall_vus = $&sr_fall"
 * recovery from each rail: from the reversal at the op-amp's inputs until OUT1 is
 * back where OUT leaves the rail (the network's own delay is the model's tau_f)
 let vid = v(ap) - v(an)
-meas tran tx_h when vid=0 cross=1 from=2.302u
-meas tran tx_l when vid=0 cross=1 from=3.302u
+meas tran tx_h when vid=0 cross=1 from=2.3u
+meas tran tx_l when vid=0 cross=1 from=3.3u
 meas tran tr_h when v(xamp.out1)=$o1_eh cross=1 from=2.302u
 meas tran tr_l when v(xamp.out1)=$o1_el cross=1 from=3.302u
 let t_sat_h = (tr_h - tx_h)*1e9

@@ -10,6 +10,9 @@ source [file join $root scripts deck.tcl]
 set deck [make_deck model/blocks.sp ""]
 set r [run_deck $deck]
 foreach k {gain_vv vol_v voh_v tau_f_ns sr_rise_vus sr_fall_vus t_sat_l_ns t_sat_h_ns} { set b($k) [need $r $k $deck] }
+foreach k {t_sat_l_ns t_sat_h_ns} {
+    if {$b($k) < 0} { puts stderr "$tool: $deck: $k = $b($k), a recovery before the reversal"; exit 1 }
+}
 foreach c {0 16 31} {
     foreach k {ft_mhz fc_mhz pm_deg} { set b($k,$c) [need $r ${k}_code$c $deck] }
 }

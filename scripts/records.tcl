@@ -19,7 +19,7 @@ proc figures {file} {
 set par [figures [file join $run spec model tt csa_model_params.txt]]
 set trim [figures [file join $run spec trim tt_sample_1 command.log]]
 set args {}
-foreach k {G F_T_MHZ F_C_MHZ PM_DEG TAU_F_NS SR_VUS V_OL V_OH} {
+foreach k {G F_T_MHZ F_C_MHZ PM_DEG TAU_F_NS SR_RISE_VUS SR_FALL_VUS V_OL V_OH} {
     if {![dict exists $par $k]} { puts stderr "records: no $k in the model's parameters"; exit 1 }
     lappend args -P records_tb.$k=[dict get $par $k]
 }

@@ -91,22 +91,33 @@ proc table {run source} {
     return [join $out \n]
 }
 
-# the model against the transistors, per corner (model bench logs)
+# the model's parameters and the model against the transistors, per corner (model
+# bench logs): two tables
 proc model_table {run} {
     global corners
-    set out [list "| corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | SR (V/us) | settle, model (ns) | settle, transistors (ns) | difference (%) |" "|---|---|---|---|---|---|---|---|---|---|"]
-    foreach c $corners {
-        set t [slurp [file join $run spec model $c command.log]]
-        set d [dict create]
-        foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $t] { dict set d $k $v }
-        set l "| $c"
-        foreach k {model_g model_f_t_mhz model_f_c_mhz model_pm_deg model_tau_f_ns model_sr_vus settle_ns_model settle_ns_tran settle_err_pct} {
-            if {![dict exists $d $k]} { puts stderr "tables: no $k in the model bench at $c"; exit 1 }
-            append l " | [fmt [dict get $d $k]]"
-        }
-        lappend out "$l |"
+    set cols {
+        {corner G (V/V) F_T (MHz) F_C (MHz) PM (deg) tau_f (ns) {SR rise (V/us)} {SR fall (V/us)} {T_SAT low (ns)} {T_SAT high (ns)}}
+        {model_g model_f_t_mhz model_f_c_mhz model_pm_deg model_tau_f_ns model_sr_rise_vus model_sr_fall_vus model_t_sat_l_ns model_t_sat_h_ns}
+        {corner {settle, model (ns)} {settle, transistors (ns)} {difference (%)} {recovery from high, model (ns)} {transistors (ns)} {recovery from low, model (ns)} {transistors (ns)} {larger difference (%)} {swing excess (mV)}}
+        {settle_ns_model settle_ns_tran settle_err_pct recovery_hi_ns_model recovery_hi_ns_tran recovery_lo_ns_model recovery_lo_ns_tran recovery_err_pct swing_excess_mv}
     }
-    return [join $out \n]
+    set out {}
+    foreach {head keys} $cols {
+        lappend out "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
+        foreach c $corners {
+            set t [slurp [file join $run spec model $c command.log]]
+            set d [dict create]
+            foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $t] { dict set d $k $v }
+            set l "| $c"
+            foreach k $keys {
+                if {![dict exists $d $k]} { puts stderr "tables: no $k in the model bench at $c"; exit 1 }
+                append l " | [fmt [dict get $d $k]]"
+            }
+            lappend out "$l |"
+        }
+        lappend out ""
+    }
+    return [join [lrange $out 0 end-1] \n]
 }
 
 set text "<!-- tables: begin -->
@@ -114,11 +125,9 @@ set text "<!-- tables: begin -->
 
 ### Extracted leaves
 
-csa_core, gain_net, stage2 and bias_dist extracted from their drawn layouts
-(capacitance only), cmp_strongarm, ls_up and ls_dn their schematics with estimated
-wire loads, the routes between blocks estimated in the levels above: `make check`
-(the CI run) on commit $commit, six corners (the trim rows: 30 mismatch samples at
-tt).
+Every leaf extracted from its drawn layout (capacitance only), the routes between
+blocks estimated in the levels above: `make check` (the CI run) on commit $commit,
+six corners (the trim rows: 30 mismatch samples at tt).
 
 [table $xrun extracted]
 
