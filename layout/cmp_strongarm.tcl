@@ -233,6 +233,8 @@ foreach n {dp dn} s {-1 1} {
 }
 
 # preamp stage 2
+set y5a 40.0
+set y5b 43.0
 # pair MJP / MJN in one well (tail2), gate above, tie below; mirror images
 set yj 37.7
 foreach n {ep en} s {-1 1} {
@@ -261,15 +263,13 @@ foreach n {ep en} s {-1 1} {
     }
     set x9 [expr {$xa + $s * 21.0}]
     r m1 [expr {$x9-0.49}] [expr {$yk+13.65}] [expr {$x9+0.49}] 33.5
-    # ep/en: drain bus to load head (m4), out to the latch (m5)
+    # ep/en: drain bus to load head (m4), out to the latch on the lower m5 line
     set x0 [expr {$xa + $s * 3.0}]
     r m1 [expr {$x0-0.49}] [expr {$yk+13.65}] [expr {$x0+0.49}] [expr {$yk+14.3}]
     stack 1 3 [expr {$x0-0.35}] [expr {$yk+13.7}] [expr {$x0+0.35}] [expr {$yk+14.24}]
     r m4 [expr {$x0-0.5}] [expr {$yk+13.6}] [expr {$x0+0.5}] 47.4
     via 3 [expr {$x0-0.4}] 43.2 [expr {$x0+0.4}] 47.2
-    set ym [expr {$n eq "ep" ? 40.0 : 42.0}]
-    via 4 [expr {$x0-0.4}] [expr {$ym-0.4}] [expr {$x0+0.4}] [expr {$ym+0.4}]
-    set xm5($n) $x0
+    via 4 [expr {$x0-0.4}] [expr {$y5a-0.4}] [expr {$x0+0.4}] [expr {$y5a+0.4}]
 }
 tie p [expr {$xa-49.5}] 1.0 [expr {$xa+49.5}] 2.0
 # column VSS bars
@@ -332,15 +332,20 @@ r m3 [expr {$xa-5.5}] 132.4 [expr {$xa-4.5}] [expr {$yav+1.4}]
 set ynt 7.0
 set ypb 22.4
 set xl 132.0
-# track slots: a pair of the latch shares one slot, left and right of the axis xl;
-# lop and lon take slots 3 and 4 and cross over at the axis, so each half mirrors the
-# other, and again at xc midway along their run to the reset inverters
-array set slot {CK 0 ckb 1 ck1 2 ck2 3 xp 2 xn 2 en 5 ep 5 ss 6 spb 8 rnb 9 q 10 qb 11 OUTP 12 OUTN 13}
-set xc 155.25
+set xs 160.5
+# track slots: the latch mirrors about xl and the SR latch about xs; a pair shares a slot
+# where its halves stay apart, and two pairs that span both halves swap slots at the axes
+# (lop / lon at xl and xs, q / qb at xs)
+array set slot {CK 0 ckb 1 ck1 2 ck2 3 xp 2 xn 2 en 5 ep 5 ss 6 spb 8 rnb 8 OUTP 12 OUTN 13}
+array set xing [list lop [list 3 4 $xl $xs] lon [list 4 3 $xl $xs] q {10 11} qb {11 10}]
+lappend xing(q) $xs
+lappend xing(qb) $xs
 proc ty {net {x ""}} {
-    global slot xl xc
-    if {$net in {lop lon}} {
-        set k [expr {($net eq "lop") == ($x < $xl || $x > $xc) ? 3 : 4}]
+    global slot xing
+    if {[info exists xing($net)]} {
+        lassign $xing($net) k0 k1
+        set k $k0
+        foreach c [lrange $xing($net) 2 end] {if {$x > $c} {set k [expr {$k == $k0 ? $k1 : $k0}]}}
     } else {set k $slot($net)}
     expr {8.3 + 0.8 * $k}
 }
@@ -377,50 +382,55 @@ proc gline {x1 x2 net kind xl} {
 # sources to the rails: pmos up to the well tie, nmos down to the VSS rail
 proc prail {x w} {global ypb; r m1 [expr {$x-0.15}] [expr {$ypb+$w-0.3}] [expr {$x+0.15}] 31.0}
 proc nrail {x w} {global ynt; r m1 [expr {$x-0.15}] 2.0 [expr {$x+0.15}] [expr {$ynt-$w+0.3}]}
-# inverter of single-finger devices: source left, drain right (drains aligned)
-proc inv {cx cp wp cn wn g d} {
+# inverter of single-finger devices: source left, drain right (drains aligned); f -1 mirrors
+proc inv {cx cp wp cn wn g d {f 1}} {
     global ynt ypb
     put $cp $cx $ypb b
-    set xn [expr {$cx-0.025}]
+    set xn [expr {$cx-$f*0.025}]
     put $cn $xn $ynt t
-    prail [expr {$cx-0.39}] $wp
-    nrail [expr {$xn-0.415}] $wn
-    dline [expr {$cx+0.39}] $d p $wp [expr {$ynt-0.26}]
-    dline [expr {$cx+0.39}] $d n $wn
-    gline [expr {$cx-0.23}] [expr {$cx+0.18}] $g pn [expr {$cx-1.29}]
+    prail [expr {$cx-$f*0.39}] $wp
+    nrail [expr {$xn-$f*0.415}] $wn
+    dline [expr {$cx+$f*0.39}] $d p $wp [expr {$ynt-0.26}]
+    dline [expr {$cx+$f*0.39}] $d n $wn
+    set g1 [expr {$cx-$f*0.23}]
+    set g2 [expr {$cx+$f*0.18}]
+    gline [expr {min($g1,$g2)}] [expr {max($g1,$g2)}] $g pn [expr {$cx-$f*1.29}]
 }
-# nand: two pmos in parallel (source drain source), two nmos in series; gates ga (left), gb
-proc nand {cx ga gb out} {
+# nand: two pmos in parallel (source drain source), two nmos in series; gates ga (left,
+# the upper nmos), gb; f -1 mirrors
+proc nand {cx ga gb out {f 1}} {
     global p_nd n_nd ynt ypb
     put $p_nd $cx $ypb b
     put $n_nd $cx $ynt t
     prail [expr {$cx-0.78}] 2
     prail [expr {$cx+0.78}] 2
-    nrail [expr {$cx+0.83}] 2
+    nrail [expr {$cx+$f*0.83}] 2
     dline $cx $out p 2
-    dline [expr {$cx-0.83}] $out n 2
-    gline [expr {$cx-0.62}] [expr {$cx-0.21}] $ga pn [expr {$cx-1.73}]
-    gline [expr {$cx+0.21}] [expr {$cx+0.62}] $gb pn [expr {$cx+1.73}]
+    dline [expr {$cx-$f*0.83}] $out n 2
+    gline [expr {$cx-$f*0.415-0.205}] [expr {$cx-$f*0.415+0.205}] $ga pn [expr {$cx-$f*1.73}]
+    gline [expr {$cx+$f*0.415-0.205}] [expr {$cx+$f*0.415+0.205}] $gb pn [expr {$cx+$f*1.73}]
 }
 
 # CK buffer
-inv 107.5 $p_2 2 $n_1 1 CK ck1
-inv 110.0 $p_5 5 $n_2 2 ck1 ck2
-set cx 113.0
+inv 104.5 $p_2 2 $n_1 1 CK ck1
+inv 107.0 $p_5 5 $n_2 2 ck1 ck2
+set cx 110.0
 put $p_15 $cx $ypb b
 put $n_6 $cx $ynt t
 prail $cx 7.5
 nrail $cx 3
-# drains at both ends: one m2 line over the pmos and nmos stripes of a side
+# drains at both ends: one m2 line over the pmos and nmos stripes of a side, down to
+# the ckb feed below the VSS rail
+set ckf {}
 foreach sp {-0.78 0.78} sn {-0.83 0.83} {
     set xp [expr {$cx+$sp}]
     set xn [expr {$cx+$sn}]
     via 1 [expr {$xp-0.1}] [expr {$ypb+0.2}] [expr {$xp+0.1}] [expr {$ypb+1.7}]
     via 1 [expr {$xn-0.1}] [expr {$ynt-2.7}] [expr {$xn+0.1}] [expr {$ynt-0.2}]
-    r m2 [expr {min($xp,$xn)-0.16}] [expr {$ynt-2.76}] [expr {max($xp,$xn)+0.16}] [expr {$ypb+1.76}]
     set x [expr {($xp + $xn) / 2.0}]
-    via 2 [expr {$x-0.1}] [expr {[ty ckb]-0.1}] [expr {$x+0.1}] [expr {[ty ckb]+0.1}]
-    lappend tx(ckb) $x
+    r m2 [expr {min($xp,$xn)-0.16}] 0.3 [expr {max($xp,$xn)+0.16}] [expr {$ypb+1.76}]
+    via 2 [expr {$x-0.1}] 0.4 [expr {$x+0.1}] 0.6
+    lappend ckf $x
 }
 gline [expr {$cx-0.62}] [expr {$cx-0.21}] ck2 pn [expr {$cx-1.73}]
 
@@ -459,71 +469,102 @@ foreach s {-1 1} g {en ep} x {xp xn} lo {lop lon} li {lon lop} {
     set xt [expr {$xl + $s * 9.6}]
     stack 1 2 [expr {$xt-0.3}] 31.1 [expr {$xt+0.3}] 31.9
     r m3 [expr {$xt-0.36}] 31.04 [expr {$xt+0.36}] 34.8
-    # en / ep: m4 drop from the preamp's m5 line onto the lane, both to the upper line
+    # en / ep: m4 drop from the upper m5 line onto the lane
     set xg [expr {$c1-$s*3.28}]
-    set ym [expr {$g eq "ep" ? 40.0 : 42.0}]
     via 3 [expr {$xg-0.1}] [expr {[ty $g]-0.1}] [expr {$xg+0.1}] [expr {[ty $g]+0.1}]
-    r m4 [expr {$xg-0.5}] [expr {[ty $g]-0.16}] [expr {$xg+0.5}] 42.5
-    via 4 [expr {$xg-0.4}] [expr {$ym-0.4}] [expr {$xg+0.4}] [expr {$ym+0.4}]
-    set xm4($g) $xg
+    r m4 [expr {$xg-0.5}] [expr {[ty $g]-0.16}] [expr {$xg+0.5}] [expr {$y5b+0.5}]
+    via 4 [expr {$xg-0.4}] [expr {$y5b-0.4}] [expr {$xg+0.4}] [expr {$y5b+0.4}]
 }
-# the two m5 lines of equal length, each crossing the other's drops
-foreach g {ep en} ym {40.0 42.0} {
-    r m5 [expr {min($xm5(ep),$xm5(en))-0.5}] [expr {$ym-0.5}] [expr {max($xm4(ep),$xm4(en))+0.5}] [expr {$ym+0.5}]
+# ep / en lines (m5 at y5a and y5b) twisted at the preamp's axis, midway and at the
+# latch's axis: each line is the other's mirror image over both pairs
+set xw5 [list 15.5 $xa 94.0 $xl 146.0]
+for {set i 0} {$i < 4} {incr i} {
+    set u [lindex $xw5 $i]
+    set v [lindex $xw5 $i+1]
+    set a1 [expr {$i == 0 ? $u : $u+0.7}]
+    set b1 [expr {$i == 0 ? $u : $u-0.4}]
+    set a2 [expr {$i == 3 ? $v : $v+0.4}]
+    set b2 [expr {$i == 3 ? $v : $v-0.7}]
+    r m5 $a1 [expr {$y5a-0.5}] $a2 [expr {$y5a+0.5}]
+    r m5 $b1 [expr {$y5b-0.5}] $b2 [expr {$y5b+0.5}]
+    if {$i == 3} continue
+    r m5 [expr {$v-0.4}] [expr {$y5a-0.5}] [expr {$v+0.4}] [expr {$y5b+0.5}]
+    via 4 [expr {$v-1.2}] [expr {$y5b-0.2}] [expr {$v-0.8}] [expr {$y5b+0.2}]
+    via 4 [expr {$v+0.8}] [expr {$y5a-0.2}] [expr {$v+1.2}] [expr {$y5a+0.2}]
+    r m4 [expr {$v-1.26}] [expr {$y5a-0.26}] [expr {$v-0.74}] [expr {$y5b+0.26}]
+    r m4 [expr {$v-1.26}] [expr {$y5a-0.26}] [expr {$v+1.26}] [expr {$y5a+0.26}]
 }
 # MLT: source avdd_sw, drain ss, gate ckb joined to MR3 / MR4 gates
 put $p_lt $xl $ypb b
 prail [expr {$xl-1.19}] 4
 dline [expr {$xl+1.19}] ss p 4
 r m1 [expr {$xl-1.405}] [expr {$ynt+0.14}] [expr {$xl+1.405}] [expr {$ynt+0.45}]
-r m1 [expr {$xl-0.2}] [expr {$ynt+0.14}] [expr {$xl+0.2}] [expr {$ypb-0.14}]
+# two gate risers at xl +- 0.7, so that lop and lon cross them alike
+foreach s {-1 1} {r m1 [expr {$xl+$s*0.85}] [expr {$ynt+0.14}] [expr {$xl+$s*0.55}] [expr {$ypb-0.14}]}
+r m1 [expr {$xl-0.85}] [expr {[ty ckb]-0.16}] [expr {$xl+0.85}] [expr {[ty ckb]+0.16}]
 stack 1 2 [expr {$xl-0.1}] [expr {[ty ckb]-0.1}] [expr {$xl+0.1}] [expr {[ty ckb]+0.1}]
 r m2 [expr {$xl-0.16}] [expr {[ty ckb]-0.25}] [expr {$xl+0.16}] [expr {[ty ckb]+0.25}]
 lappend tx(ckb) $xl
+# ckb feed: m3 below the VSS rail, as long on both sides of xl, up the axis (m2)
+set x [expr {[tcl::mathfunc::min {*}$ckf]-0.3}]
+r m3 $x 0.3 [expr {2*$xl-$x}] 0.7
+via 2 [expr {$xl-0.1}] 0.4 [expr {$xl+0.1}] 0.6
+r m2 [expr {$xl-0.16}] 0.3 [expr {$xl+0.16}] [expr {$ynt+0.45}]
+via 1 [expr {$xl-0.1}] [expr {$ynt+0.19}] [expr {$xl+0.1}] [expr {$ynt+0.39}]
+# ss stub mirroring the drain's drop
+r m2 [expr {$xl-1.35}] [expr {[ty ss]-0.16}] [expr {$xl-1.03}] [expr {$ypb+0.26}]
+via 2 [expr {$xl-1.29}] [expr {[ty ss]-0.1}] [expr {$xl-1.09}] [expr {[ty ss]+0.1}]
 
-# set / reset inverters, nand latch, output inverters
-inv 151.0 $p_25 2.5 $n_1 1 lop spb
-nand 155.0 spb qb q
-nand 160.0 rnb q qb
-inv 164.0 $p_25 2.5 $n_1 1 lon rnb
-inv 167.0 $p_5 5 $n_2 2 qb OUTP
-inv 170.0 $p_5 5 $n_2 2 q OUTN
+# set / reset inverters, nand latch, output inverters, mirror images about xs
+inv [expr {$xs-9.5}] $p_25 2.5 $n_1 1 lop spb
+nand [expr {$xs-5.5}] spb qb q
+inv [expr {$xs-1.7}] $p_5 5 $n_2 2 q OUTN
+inv [expr {$xs+1.7}] $p_5 5 $n_2 2 qb OUTP -1
+nand [expr {$xs+5.5}] rnb q qb -1
+inv [expr {$xs+9.5}] $p_25 2.5 $n_1 1 lon rnb -1
 set xe 174.0
-# tracks: nets that pass the latch span it whole (xl +- 15.5)
-foreach n {CK ck1 ck2 ckb xp xn ss en ep spb rnb q qb OUTP OUTN} {
+# tracks: CK passes the latch and the SR latch whole, the outputs the SR latch
+foreach n {CK ck1 ck2 ckb xp xn ss en ep spb rnb OUTP OUTN} {
     if {[llength $tx($n)] == 0} continue
     set x1 [expr {[tcl::mathfunc::min {*}$tx($n)]-0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$tx($n)]+0.3}]
     if {$n in {CK OUTP OUTN}} {set x2 $xe}
-    if {$n eq "ckb"} {set x2 [expr {$xl+15.5}]}
+    if {$n in {OUTP OUTN}} {set x1 [expr {2*$xs-$xe}]}
     r m3 $x1 [expr {[ty $n]-0.2}] $x2 [expr {[ty $n]+0.2}]
 }
-# lop / lon: both from the latch's left end to the reset inverter, crossing at xl and xc
-# (the lower-left net climbs on m3, the other jumps on m4)
-set y1 [ty lop 0]
-set y2 [ty lon 0]
-set x1 [expr {$xl-15.5}]
-set x2 [expr {[tcl::mathfunc::max {*}$tx(lop) {*}$tx(lon)]+0.3}]
-foreach xa0 [list $x1 $xl $xc] xb0 [list $xl $xc $x2] k {0 1 1} {
-    r m3 [expr {$xa0+0.8*$k}] [expr {$y1-0.2}] [expr {min($xb0+0.5,$x2)}] [expr {$y1+0.2}]
-    r m3 [expr {$xa0+0.1*$k}] [expr {$y2-0.2}] [expr {min($xb0-0.2,$x2)}] [expr {$y2+0.2}]
+# crossing pairs on slots y1 (the first net's at the left end) and y2, swapping at each x
+# in xc: the net coming low climbs on m3 at x, the other jumps on m4 over it
+proc xtracks {y1 y2 x1 x2 xc} {
+    set n [llength $xc]
+    for {set i 0} {$i <= $n} {incr i} {
+        set u [expr {$i == 0 ? $x1 : [lindex $xc $i-1]}]
+        set v [expr {$i == $n ? $x2 : [lindex $xc $i]}]
+        r m3 [expr {$i ? $u+0.5 : $u}] [expr {$y1-0.2}] [expr {$i < $n ? $v+0.2 : $v}] [expr {$y1+0.2}]
+        r m3 [expr {$i ? $u-0.2 : $u}] [expr {$y2-0.2}] [expr {$i < $n ? $v-0.5 : $v}] [expr {$y2+0.2}]
+    }
+    foreach x $xc {
+        r m3 [expr {$x-0.2}] [expr {$y1-0.2}] [expr {$x+0.2}] [expr {$y2+0.2}]
+        via 3 [expr {$x-0.8}] [expr {$y2-0.1}] [expr {$x-0.6}] [expr {$y2+0.1}]
+        r m4 [expr {$x-0.9}] [expr {$y2-0.2}] [expr {$x+0.9}] [expr {$y2+0.2}]
+        r m4 [expr {$x+0.5}] [expr {$y1-0.2}] [expr {$x+0.9}] [expr {$y2+0.2}]
+        via 3 [expr {$x+0.6}] [expr {$y1-0.1}] [expr {$x+0.8}] [expr {$y1+0.1}]
+    }
 }
-foreach x [list $xl $xc] {
-    r m3 [expr {$x+0.1}] [expr {$y1-0.2}] [expr {$x+0.5}] [expr {$y2+0.2}]
-    via 3 [expr {$x-0.55}] [expr {$y2-0.1}] [expr {$x-0.35}] [expr {$y2+0.1}]
-    r m4 [expr {$x-0.65}] [expr {$y2-0.2}] [expr {$x+1.3}] [expr {$y2+0.2}]
-    r m4 [expr {$x+0.9}] [expr {$y1-0.2}] [expr {$x+1.3}] [expr {$y2+0.2}]
-    via 3 [expr {$x+1.0}] [expr {$y1-0.1}] [expr {$x+1.2}] [expr {$y1+0.1}]
-}
+# lop / lon from the latch's left end (xl - 15.5) to its mirror image about xs; q / qb
+# across the SR latch
+xtracks [ty lop 0] [ty lon 0] [expr {$xl-15.5}] [expr {2*$xs-$xl-15.5}] [list $xl $xs]
+set x1 [expr {[tcl::mathfunc::min {*}$tx(q) {*}$tx(qb)]-0.3}]
+set x2 [expr {[tcl::mathfunc::max {*}$tx(q) {*}$tx(qb)]+0.3}]
+xtracks [ty q 0] [ty qb 0] $x1 $x2 [list $xs]
 # avdd_sw wells and ties (m2 rail), VSS rail
-foreach {w1 w2} {106.34 114.55  130.04 133.96  149.84 171.16} {
+foreach {w1 w2} {103.34 111.55  130.04 133.96  149.84 171.16} {
     r nwell $w1 [expr {$ypb-0.62}] $w2 32.62
     tie n [expr {$w1+0.62}] 31.0 [expr {$w2-0.62}] 32.0
     set xt [expr {($w1 + $w2) / 2.0}]
     via 1 [expr {$xt-0.3}] 31.1 [expr {$xt+0.3}] 31.9
     r m2 [expr {$xt-0.36}] 31.04 [expr {$xt+0.36}] 33.4
 }
-r m2 106.34 32.6 171.16 33.4
+r m2 103.34 32.6 171.16 33.4
 tie p [expr {$xa+49.5}] 1.0 [expr {$xe-0.5}] 2.0
 # AVDD of the latch wells (m3) up the right side (m4) to the top rail
 set xv 172.5

@@ -329,3 +329,29 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     same scratch runs, every leaf extracted, the comparator before its latch wiring
     was redrawn), the settling within 1.0 to 4.9%, and no state leaves the swing.
     Held by the rows model_recovery and model_swing at every corner.
+44. **The drawn comparator's threshold moved toward VREF, most at the fast corners
+    (signoff sim of benches/cmp.sp in signoff/csa_leaves.toml, the working tree
+    after commit 9a6bd99 with the first drawing of layout/cmp_strongarm.tcl): -0.24
+    mV at tt, -0.28 ss_hot, -0.36 ss_cold, -0.16 ff_cold and -0.08 mV at ff_hot at the
+    sense input, against -0.40, -0.42 (ss_cold) and -0.36 mV (ff_hot) on the
+    schematic; the row cmp_threshold_budget (-0.4 +- 0.2 mV) missed at ff_cold and
+    ff_hot.** The static threshold (RTH, 0.5 um of rppd in MIP's source) was drawn
+    to size; the shift was dynamic: the extraction coupled the two halves of the
+    StrongARM latch unequally, xp 0.97 fF to the reset clock ckb against 0.31 fF for
+    xn (the buffer's ckb line ran within 8 um of xp only), lop 0.46 fF to the latch's
+    tail ss against 2.37 fF for lon, the SR latch's q and qb lines over one side's
+    inverter, and ep's route over MJN's gates (0.55 fF to dn against 0.03 fF).
+    Fixed by drawing the latch, its clock, the SR latch and the ep/en routes as
+    mirror images about the latch's axis (each pair's couplings to a clock or supply
+    node now within 0.06 fF): -0.38 (tt), -0.40 (ss_hot), -0.42 (ss_cold), -0.36
+    (ff_cold), -0.34 mV (ff_hot), same bench, resolution +-0.02 mV.
+45. **The power-up bench stopped at tt with 'timestep too small' in its case b (VDDL
+    first, AVDD ramping, 22.85 us, AVDD near 0.8 V) once every leaf was drawn
+    (signoff sim of bench pwrup in signoff/erdel_sense.toml, the working tree after
+    commit f621734, the comparator's first drawing).** With the comparator as its
+    schematic and the shifters drawn, and with the comparator drawn and the shifters
+    as schematics, the same bench passed at tt (scratch configurations); with every
+    leaf drawn and the comparator's latch wiring redrawn (item 44) it passed too. The
+    cause was not found: the stall is numerical (ngspice's step fell to 6e-21 s), the
+    circuit is the same. Not mended beyond that; if it comes back the bench fails,
+    as it should, and the case is the place to look.
