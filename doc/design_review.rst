@@ -3,17 +3,17 @@ erdel-sense: design-review table
 
 Each finding of the design reviews, the test or run that covers it, and its state
 now: the plan's review (R1-R8), the second review's cases (S1-S3), the review of the
-first circuit (D1-D7), the review of the changed plan (E1-E5) and the review of the
-plan for the drawn leaves, verification time and the high-side variant (F1-F5).
-Unless a row says otherwise, every figure in the state column comes from the CI run
-of record named in the README (`.ci/run` on a clean clone, which runs `signoff run`
-whole on signoff/csa_core.toml, signoff/csa_leaves.toml and
-signoff/erdel_sense.toml), with csa_core, gain_net, stage2 and bias_dist **extracted**
-from their drawn layouts and cmp_strongarm, ls_up and ls_dn as their **schematics**
-(xschem netlists with estimated wire loads), at the six corners of
-signoff/erdel_sense.toml (tt, ss_hot, ss_cold, ff_cold, ff_hot, and the crossing
-ff_wcs_cold); mismatch rows over 30 fixed seeds at tt. Figures that come from bench output rather than a row (overshoot,
-crossover) are from the same run's logs.
+first circuit (D1-D7), the review of the changed plan (E1-E5), the review of the
+plan for the drawn leaves, verification time and the high-side variant (F1-F5), and
+what the work that drew the trim path's leaves found (L1-L3). Unless a row says
+otherwise, every figure in the state column comes from the CI run of record named in
+the README (`.ci/run` on a clean clone, which runs `signoff run` whole on
+signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml), with
+all seven leaves **extracted** from their drawn layouts, the routes between blocks
+estimated in the levels above, at the six corners of signoff/erdel_sense.toml (tt,
+ss_hot, ss_cold, ff_cold, ff_hot, and the crossing ff_wcs_cold; csa_leaves.toml has
+the first five); mismatch rows over 30 fixed seeds at tt. Figures that come from
+bench output rather than a row (overshoot, crossover) are from the same run's logs.
 
 .. list-table::
    :header-rows: 1
@@ -198,13 +198,15 @@ crossover) are from the same run's logs.
        (the R unit drawn 0.8% long: LVS passes, the gain moves inside its window) fails
        gain_net_ratio; the shifters' rows read the trimmed offset of a search that must
        null +6.0 mV (bench sar) and the comparator's own row its threshold (bench cmp)
-     - met for the drawn amplifier leaves: ratio error 0.00005%, AP/AN capacitance
-       -0.13% worst (ff_cold); the fault caught (-0.77%, tt, signoff sim of the fault
-       on a scratch copy; in CI, faults 2 of 2 caught). Open: the sar and cmp benches
-       and rows ls_up_trim_offset, ls_dn_trim_offset, cmp_threshold come with the trim
-       path's leaves (signoff/pending); the locked rows gain_net_gain, stage2_phase_margin
-       and bias_supply_current read met (4.987 V/V, 70.9 deg, 1.046 mA) but stand
-       pending while the benches hold undrawn leaves
+     - met, every leaf drawn and extracted: gain_net_gain 4.9865 V/V worst (ff_hot),
+       stage2_phase_margin 70.9 deg (ff_hot), bias_supply_current 1.046 mA (tt),
+       cmp_threshold -0.42 mV worst (ss_cold; limit +-1.0), ls_up_trim_offset and
+       ls_dn_trim_offset 0.387 mV worst (ss_hot; limit 1.0); own rows gain_net_ratio
+       0.00005%, gain_net_cap_match -0.13% (ff_cold), cmp_threshold_budget -0.34 to
+       -0.42 mV (limit -0.4 +- 0.2); faults gain_net_unit_typo, gain_net_unit_long and
+       cmp_strongarm_pair_slip caught. Once, outside CI, the sar bench read 20.0 mV
+       with ls_dn's output held low and 7.44 mV with the MSB shifter's input held low;
+       it reads under 1.0 mV with bit 3's shifter stuck either way (L1)
    * - F4
      - The DC sweep alone saves 4.5 of 7 minutes a trim sample: CI would stay near
        twice its 240 run-minutes
@@ -230,4 +232,28 @@ crossover) are from the same run's logs.
        bound 2.95%; 0 of 30 at ss and ff, 9.5%); worst 0.68 mV at 27 C, 0.74 mV at -40 C,
        1.06 mV at 125 C; fits at 125 C: 37 ppm (tt), 1000 ppm (ss), 47 ppm (ff) beyond
        1.5 mV
-
+   * - L1
+     - The search bench holds one input (+6.0 mV, code 24): a code shifter stuck at
+       the value that code needs is not seen, and bit 3 stuck low is made up by bits
+       2..0 (code 23, 0.755 mV), under the 1.0 mV of the shifters' rows
+     - runs outside CI on scratch copies (doc/failures.md item 42): ls_dn held, bit 4
+       held low, bit 3 held high and low; the power-up bench reads the code at the
+       switches against the fuse code 19 (10011)
+     - open: bit 3 held low is seen by no bench; the other single stuck shifters were
+       not run; listed in signoff/pending (sar_shifter_coverage). The rows and their
+       +6.0 mV are the specification's
+   * - L2
+     - The first drawing of the comparator coupled the two halves of its latch to the
+       clock unequally: the threshold moved from -0.36..-0.42 mV (schematic) to
+       -0.08 mV at ff_hot, outside the plan's -0.4 +- 0.2 mV
+     - own row cmp_threshold_budget (bench cmp) at every corner, signoff/csa_leaves.toml
+     - met: the latch, its clock, the SR latch and the ep/en routes drawn as mirror
+       images; -0.34 to -0.42 mV (doc/failures.md item 44)
+   * - L3
+     - The real-number model's states passed V_OL and V_OH at the rails, and it left
+       the low rail 20% sooner than the transistors, which stay pinned until the first
+       stage has slewed OUT1 back
+     - model bench: the rails run (model/rails.sp against model/rails_tb.sv), rows
+       model_recovery (within 10%) and model_swing (no state past the swing) at every
+       corner, signoff/erdel_sense.toml
+     - met: RECOVERY_FIGURES (doc/failures.md item 43)

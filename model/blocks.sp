@@ -18,10 +18,10 @@ Vi oa OUT 0 AC 1
 Ii 0 oa 0 AC 0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-* 50 mV for the operating point; 50 -> 250 mV and back for the slew; then OUT held
-* at each rail for 400 ns (SNSP 0.8 V, -0.1 V, the ends of the DC sweep) and let go
-Vgen gen 0 PWL(0 0.05 0.3u 0.05 0.302u 0.25 1.3u 0.25 1.302u 0.05
-+ 1.9u 0.05 1.902u 0.8 2.3u 0.8 2.302u 0.05 2.9u 0.05 2.902u -0.1 3.3u -0.1 3.302u 0.05)
+* 50 mV for the operating point; then OUT held at each rail for 400 ns (SNSP 0.8 V,
+* -0.1 V, the ends of the DC sweep) and let go
+Vgen gen 0 PWL(0 0.05 0.3u 0.05 0.302u 0.8 0.7u 0.8 0.702u 0.05 1.3u 0.05 1.302u -0.1
++ 1.7u -0.1 1.702u 0.05)
 * feedback network alone: AN held at 0 V, OUT driven
 xnetf 0 0 0 outf apf anf 0 gain_net
 Vanf anf 0 0
@@ -94,29 +94,25 @@ foreach code 0 16 31
   echo "fc_mhz_code$code = $&fc"
   echo "pm_deg_code$code = $&pm"
 end
-* slew: 1 V up and down at OUT, code 16
+* the rails at code 16: large-signal slew into the high rail and out of it (the pair
+* fully switched), and the recovery from each rail
 alterparam code = 16
 reset
-tran 0.2n 3.9u 0 0.5n
+tran 0.2n 2.3u 0 0.5n
 let dvo = deriv(v(out))
-meas tran srr max dvo from=0.3u to=1.3u
-meas tran srf min dvo from=1.3u to=1.9u
-let sr = (srr - srf - abs(srr + srf))/2/1e6
-echo "sr_vus = $&sr"
-* large-signal slew: into the high rail and out of it (the pair fully switched)
-meas tran srr_l max dvo from=1.9u to=2.3u
-meas tran srf_l min dvo from=2.302u to=2.9u
+meas tran srr_l max dvo from=0.3u to=0.7u
+meas tran srf_l min dvo from=0.702u to=1.3u
 let sr_rise = srr_l/1e6
 let sr_fall = -srf_l/1e6
 echo "sr_rise_vus = $&sr_rise"
 echo "sr_fall_vus = $&sr_fall"
-* recovery from each rail: from the reversal at the op-amp's inputs until OUT1 is
-* back where OUT leaves the rail (the network's own delay is the model's tau_f)
+* recovery: from the reversal at the op-amp's inputs until OUT1 is back where OUT
+* leaves the rail (the network's own delay is the model's tau_f)
 let vid = v(ap) - v(an)
-meas tran tx_h when vid=0 cross=1 from=2.3u
-meas tran tx_l when vid=0 cross=1 from=3.3u
-meas tran tr_h when v(xamp.out1)=$o1_eh cross=1 from=2.302u
-meas tran tr_l when v(xamp.out1)=$o1_el cross=1 from=3.302u
+meas tran tx_h when vid=0 cross=1 from=0.7u
+meas tran tx_l when vid=0 cross=1 from=1.7u
+meas tran tr_h when v(xamp.out1)=$o1_eh cross=1 from=0.702u
+meas tran tr_l when v(xamp.out1)=$o1_el cross=1 from=1.702u
 let t_sat_h = (tr_h - tx_h)*1e9
 let t_sat_l = (tr_l - tx_l)*1e9
 echo "t_sat_h_ns = $&t_sat_h"

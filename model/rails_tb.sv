@@ -21,7 +21,7 @@ module rails_tb #(
 );
 
   localparam real DT = 0.05;     // sampling, ns
-  localparam int  N  = 54000;    // 2.7 us
+  localparam int  N  = 36000;    // 1.8 us
 
   real snsp = 0.05;
   real out;
@@ -49,7 +49,7 @@ module rails_tb #(
   initial begin
     #300  slope(0.05, 0.8);
     #98   slope(0.8, 0.05);
-    #898  slope(0.05, -0.1);
+    #498  slope(0.05, -0.1);
     #398  slope(-0.1, 0.05);
   end
 
@@ -92,8 +92,8 @@ module rails_tb #(
     real excess;
     excess = (V_OL - lo > hi - V_OH) ? V_OL - lo : hi - V_OH;
     if (excess < 0.0) excess = 0.0;
-    $display("recovery_hi_ns = %.3f", recovery(300.0, 402.0, 1300.0));
-    $display("recovery_lo_ns = %.3f", recovery(1300.0, 1702.0, 2700.0));
+    $display("recovery_hi_ns = %.3f", recovery(300.0, 402.0, 900.0));
+    $display("recovery_lo_ns = %.3f", recovery(900.0, 1302.0, 1800.0));
     $display("state_min_v = %.6f", lo);
     $display("state_max_v = %.6f", hi);
     $display("swing_excess_mv = %.4f", excess * 1e3);

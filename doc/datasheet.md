@@ -8,10 +8,10 @@ offset trimmed to 1.0 mV at 27 C by a 5-bit fuse code that unbalances the degene
 resistors of the first stage's mirror load.
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the extracted leaves or the model. "Extracted leaves": csa_core, gain_net,
-stage2 and bias_dist extracted from their drawn layouts (capacitance only),
-cmp_strongarm, ls_up and ls_dn as schematics with estimated wire loads, the routes
-between blocks estimated in the levels above. Sizes and design values (R, Cf, Cc,
+schematic, the extracted leaves or the model. "Extracted leaves": all seven leaves
+(csa_core, gain_net, stage2, bias_dist, cmp_strongarm, ls_up, ls_dn) extracted from
+their drawn layouts (capacitance only), the routes between blocks estimated in the
+levels above. Sizes and design values (R, Cf, Cc,
 currents) are the schematics'; a simulated figure in sections 1 to 4 comes from the
 CI run of record (`make check` on commit a63ba87, extracted leaves) unless it names
 another run.
@@ -79,15 +79,25 @@ continuously biased PMOS input stage holds the large matched pair (320 um / 2 um
 behind it, and an SR latch that holds the decision through reset. A 0.5 um rppd in
 one source leg sets the threshold 2.0 mV below VREF (half an LSB at OUT). The
 switching parts (clock buffer, latch, SR latch) run from AVDD through 250 Ohm and
-5 pF, which keeps their supply bounce off the input pair (kick 0.116 mV at OUT worst,
-top bench, ff_cold, extracted leaves).
+5 pF, which keeps their supply bounce off the input pair. Drawn in
+layout/cmp_strongarm.tcl (174 x 137 um): the pair as a common-centroid quad of
+16-finger units (A B / B A), each unit in its own well (the two devices' bodies
+differ), a dummy finger at each end; the cascodes, the rppd loads (six 23 um units a
+side) and the second stage mirror images about the pair's axis; the 5 pF cmim and the
+switching parts on their own side with their own substrate ties; the StrongARM latch,
+its clock, the SR latch and the routes from the preamp mirror images about the
+latch's axis, since a first drawing that coupled the two halves to the clock unequally
+moved the threshold by up to +0.28 mV at the sense input (doc/failures.md item 44).
 
 **Logic.** The trim engine (rtl/trim_engine.sv, 121 cells of sg13g2_stdcell after
 synthesis, 24 of them flops: the flow bench's synthesis report)
 runs on VDDL: a sign-only successive approximation from bit 4 to bit 0, each bit set,
 four TCLK cycles to settle, one cycle of comparator clock, the decision read a cycle
-later. Level shifters: ls_up (VDDL to AVDD, cross-coupled, no static current; the CK
-copy with an hv buffer) and ls_dn (the SR latch's outputs to VDDL).
+later. Level shifters: ls_up (VDDL to AVDD, cross-coupled, no static current, weak
+keepers that hold a state with VDDL absent; one drawn cell, 15.35 x 12.77 um, serves
+the five code bits and CK, its VSS, AVDD and VDDL rails across the cell so that copies
+sit side by side) and ls_dn (the SR latch's outputs to VDDL; 9.80 x 5.80 um, its two
+halves mirror images).
 
 **Modes.** Normal (TRIM_EN low): code = FUSE xor 10000, the comparator in reset.
 Trim (TRIM_EN high): the search, then WORD and DONE. The code select and the
@@ -117,13 +127,13 @@ Block ports (one file each; leaves drawn in xschem, levels above in SPICE):
 
 | block | ports | file |
 |---|---|---|
-| bias_dist | IBIAS PB AVDD VSS | design/xschem/bias_dist.sch |
-| csa_core (drawn) | INP INN OUT1 PB T[4:0] TB[4:0] AVDD VSS | design/xschem/csa_core.sch, layout/csa_core.tcl |
-| stage2 | IN OUT PB AVDD VSS | design/xschem/stage2.sch |
-| gain_net | SNSP SNSN VREF OUT AP AN VSS | design/xschem/gain_net.sch |
-| cmp_strongarm | INP INN CK OUTP OUTN PB AVDD VSS | design/xschem/cmp_strongarm.sch |
-| ls_up (6) | IN OUT OUTB VDDL AVDD VSS | design/xschem/ls_up.sch |
-| ls_dn | INP INN OUT VDDL VSS | design/xschem/ls_dn.sch |
+| bias_dist | IBIAS PB AVDD VSS | design/xschem/bias_dist.sch, layout/bias_dist.tcl |
+| csa_core | INP INN OUT1 PB T[4:0] TB[4:0] AVDD VSS | design/xschem/csa_core.sch, layout/csa_core.tcl |
+| stage2 | IN OUT PB AVDD VSS | design/xschem/stage2.sch, layout/stage2.tcl |
+| gain_net | SNSP SNSN VREF OUT AP AN VSS | design/xschem/gain_net.sch, layout/gain_net.tcl |
+| cmp_strongarm | INP INN CK OUTP OUTN PB AVDD VSS | design/xschem/cmp_strongarm.sch, layout/cmp_strongarm.tcl |
+| ls_up (6) | IN OUT OUTB VDDL AVDD VSS | design/xschem/ls_up.sch, layout/ls_up.tcl |
+| ls_dn | INP INN OUT VDDL VSS | design/xschem/ls_dn.sch, layout/ls_dn.tcl |
 | csa_amp, csa_analog | core + stage2; every analog pin | design/spice/ |
 | trim_engine | tclk rst_n trim_en fuse[4:0] dec code[4:0] ck word[4:0] done | rtl/trim_engine.sv |
 
@@ -160,8 +170,10 @@ so the bench's own impedances count.
 | char | .noise at OUT referred to the sense input (an estimate; ngspice has no periodic noise analysis); AC from AVDD and from both sense inputs together (input-referred, 5/abs(OUT/source)); DC sweep of SNSP | noise_100k_nv, noise_1m_nv, noise_rms_uv (10 Hz to 10 MHz), psrr_*, cmrr_*, vin_min/max_mv, vout_min/max_v |
 | trim | per mismatch sample (30, tt): the offset at each of 32 codes at 27 C (one DC sweep of a bench-side code source), the search through the engine at 27 C, then the offset at codes 0, 31 and the trimmed code at -40 and 125 C; the fused code's offset at each temperature plus the .noise estimate of the decision noise, absolute and signed | offset_27_mv, offset_cold_mv, offset_hot_mv (and _signed_mv), offset_untrimmed_mv, kick_mv, trim_span_*, trim_step_*, trim_drift_* |
 | top | the whole circuit: the search at the corner (TRIM_EN from 1.0 to 4.5 us), the word fused through FUSE, three periods of the 1 MHz ramp from 5.5 us (0 -> 20 mV step, 20 -> 80 mV over 400 ns); error against 0.4 V + 5 V_gen(t - d) over t_edge + 120..400 ns, d in 0..30 ns minimising the peak (scripts/rampfit.tcl) | trim_done, ramp_err_pct, fit_delay_ns, kick_mv |
-| model | block simulations give the model's parameters; model and transistors each settle 20 -> 80 mV at codes 0, 16, 31 | settle_err_pct, settle_ns_model |
+| model | block simulations give the model's parameters (model/blocks.sp); model and transistors each settle 20 -> 80 mV at codes 0, 16, 31; then each is driven into the high rail (SNSP 0.8 V for 100 ns) and the low rail (-0.1 V for 400 ns), each time back to 50 mV (model/rails.sp, model/rails_tb.sv): recovery = last exit, after the return, from the final value +- 1% of the way from the rail | settle_err_pct, settle_ns_model, recovery_err_pct (the larger of the two rails), swing_excess_mv (how far any state of the model that stage 2 passes on leaves V_OL..V_OH) |
 | pwrup | both supply orders and an aborted search, from random flop states | see section 5 |
+| cmp (csa_leaves) | the comparator alone with bias_dist, the CK copy of ls_up and ls_dn: OUT from a source through 100 Ohm (the closed loop's output impedance at 10 MHz, tt; 4 Ohm at DC) into the fixture's 5 pF, VREF through 50 Ohm, a decision every 100 ns (CK high 50 ns) while OUT - VREF ramps from -6 to +2 mV and back, 0.2 mV a decision; the threshold is midway between the last edge of one decision and the first of the other, divided by 5, the mean of the two ramps | threshold_mv (+-0.02 mV), threshold_up_mv, threshold_dn_mv, hysteresis_mv |
+| sar (csa_leaves) | the search deck of the trim bench (benches/search.spice) at every corner with no mismatch, SNSP held at +6.0 mV as a part's offset would be: the absolute offset at the sense input after the search, at the corner's temperature | offset_trimmed_mv, code_applied |
 | netmatch (csa_leaves) | the gain network alone, extracted: 5R over R of each side from an operating point with the pins at their trim levels, and the capacitance at AP and at AN from Im(Y)/w at 1 MHz with every other pin held | ratio_err_pct (the worse side), cap_err_pct |
 | logic | rtl/tb: the engine's self-checking bench around the model, and the Icarus reset test | failures, reset_unknowns |
 | flow | the stock OpenROAD flow of the engine on sg13g2_stdcell, then slack at the slow and fast Liberty corners with a 5% derate | route_violations, setup/hold slack |
@@ -422,12 +434,20 @@ model/csa_model.sv, for the controller's top-level simulation (Icarus or Verilat
     OUT(s) = [G / (1 + s tau_f)] [T(s) / (1 + T(s))] (v_s + V_OS - (c - 16) LSB) + VREF
     T(s)   = (w_t / s) (1 + s tau_f) / ((1 + s/p) (1 + s/p2))
 
-with the integrator's rate SR tanh(w_t e / SR) and OUT within V_OL..V_OH; the trim
-interface through rtl/trim_engine.sv and the comparator's threshold VTH. Its
-parameters at a corner come from model/blocks.sp (gain and swing by a DC sweep, tau_f
-from the gain network alone, the loop gain's integrator constant F_T, crossover F_C and
-phase margin PM at codes 0, 16 and 31, the slew rate from a 1 V step); p and p2 follow
-from F_C and PM in closed form (comments in the model). The model's table in section 5
-holds them per corner, with the agreement on settling. The long records (DC transfer
+with the integrator's rate SR tanh(w_t e / SR), SR the large-signal slew rate of the
+direction (SR_RISE, SR_FALL); the trim interface through rtl/trim_engine.sv and the
+comparator's threshold VTH. At the rails every state that stage 2 passes on stays
+within V_OL..V_OH, while the integrator runs on past the rail by SR T_SAT, as the
+first stage's output does while OUT is pinned: leaving a rail then waits until the
+integrator is back, up to T_SAT after the deepest saturation. Its parameters at a
+corner come from model/blocks.sp: gain and swing by a DC sweep, tau_f from the gain
+network alone, the loop gain's integrator constant F_T, crossover F_C and phase
+margin PM at codes 0, 16 and 31, SR_RISE and SR_FALL the largest slopes of OUT into
+and out of the high rail, and T_SAT at each rail the time from the reversal of the
+op-amp's inputs until OUT1 is back where OUT leaves the rail, after 400 ns there; p
+and p2 follow from F_C and PM in closed form (comments in the model). The model's
+tables in section 5 hold them per corner, with the agreement on settling and on the
+recovery from each rail (doc/failures.md item 43: what the model did at the rails
+before). The long records (DC transfer
 over 0..300 mV, the 32-code transfer at -40, 27 and 125 C) are in model_records.md
 (`make records`, the model's figures).

@@ -289,12 +289,14 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     code 24 (11000): bit 3's shifter held high reads 0.079 mV (the search wanted the
     bit set anyway), and held low reads 0.755 mV, under the 1.0 mV row, because the
     search makes up for it with bits 2..0 (code 31 applied as 23, one step short of
-    24). Cause: one held input exercises each bit one way only, and a binary search
-    can stand in for a missing bit with the bits below it, less one step. Not
-    mended, since the rows and their +6.0 mV are the specification's; the trim
-    bench's 30 samples, which trim to codes 14 to 20 and so use bits 0 to 4 both
-    ways, and the power-up bench (the fuse code at the switches) cover the other
-    shifter states. Listed in doc/design_review.rst under F3.
+    24). Cause: one held input drives each bit one way only, and a binary search
+    makes up for a missing bit with the bits below it, less about one step; a stuck
+    shifter shows only where that leaves more than 1.0 mV. Not mended, since the
+    rows and their +6.0 mV are the specification's. The power-up bench reads the code
+    at the trim switches against the fuse code 19 (10011), so bit 3 held high is seen
+    there (by its definition; not run with a stuck shifter); bit 3 held low is seen
+    by no bench. The other single stuck shifters were not run. Listed in
+    signoff/pending (sar_shifter_coverage) and doc/design_review.rst (L1).
 43. **The real-number model left its swing at the rails and left the low rail too
     soon (the rails bench: model/rails_tb.sv against model/rails.sp, SNSP 0.8 V for
     100 ns and -0.1 V for 400 ns, each back to 50 mV; tt, the model on the
