@@ -2,12 +2,6 @@
 # units um, y up; run from build/layout/cmp_strongarm: writes cmp_strongarm.gds and quits.
 
 source [file join [file dirname [info script]] draw.tcl]
-proc ring {kind x1 y1 x2 y2} {
-    tie $kind $x1 $y1 $x2 [expr {$y1+1.0}]
-    tie $kind $x1 [expr {$y2-1.0}] $x2 $y2
-    tie $kind $x1 $y1 [expr {$x1+1.0}] $y2
-    tie $kind [expr {$x2-1.0}] $y1 $x2 $y2
-}
 # a device cell with its channel box kept in cb
 proc dev {kind args} {
     global cb
@@ -207,20 +201,24 @@ foreach n {cp cn} s {-1 1} {
 # VSS strip under the cascodes (their gates) and over the loads
 tie p [expr {$xa-49.5}] 75.2 [expr {$xa+49.5}] 76.2
 
+# n resistor units from x0, dx apart, centred at y, joined in series by metal1
+# straps of half-width hw beyond the heads, alternately below (y - d2..y - d1) and
+# above (y + d1..y + d2), starting below
+proc string_units {cell n x0 dx y hw d1 d2} {
+    for {set i 0} {$i < $n} {incr i} {place $cell [expr {$x0 + $dx * $i}] $y}
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set x1 [expr {$x0 + $dx * $i}]
+        set x2 [expr {$x1 + $dx}]
+        set sg [expr {$i % 2 == 0 ? -1 : 1}]
+        r m1 [expr {min($x1,$x2)-$hw}] [expr {$y+$sg*$d1}] [expr {max($x1,$x2)+$hw}] [expr {$y+$sg*$d2}]
+    }
+}
+
 # loads RLP / RLN: six series units of 23u each, mirror images
 # straps alternate bottom (0-1) and top; unit 0's top head is dp/dn, unit 5's is VSS
 set yl 62.0
 foreach n {dp dn} s {-1 1} {
-    for {set i 0} {$i < 6} {incr i} {place $c_rl [expr {$xa + $s * (4.5 + 3.0 * $i)}] $yl}
-    for {set i 0} {$i < 5} {incr i} {
-        set x1 [expr {$xa + $s * (4.5 + 3.0 * $i)}]
-        set x2 [expr {$xa + $s * (4.5 + 3.0 * ($i + 1))}]
-        if {$i % 2 == 0} {
-            r m1 [expr {min($x1,$x2)-0.98}] [expr {$yl-12.36}] [expr {max($x1,$x2)+0.98}] [expr {$yl-11.7}]
-        } else {
-            r m1 [expr {min($x1,$x2)-0.98}] [expr {$yl+11.7}] [expr {max($x1,$x2)+0.98}] [expr {$yl+12.36}]
-        }
-    }
+    string_units $c_rl 6 [expr {$xa + $s * 4.5}] [expr {$s * 3.0}] $yl 0.98 11.7 12.36
     set x5 [expr {$xa + $s * 19.5}]
     r m1 [expr {$x5-0.98}] [expr {$yl+11.7}] [expr {$x5+0.98}] 75.2
     # dp/dn: cascode drain bus, load head, second-stage gate (m4)
@@ -251,16 +249,7 @@ tie p [expr {$xa-49.5}] 33.5 [expr {$xa+49.5}] 34.5
 # loads RKP / RKN: ten series units of 26.9u each, mirror images
 set yk 18.5
 foreach n {ep en} s {-1 1} {
-    for {set i 0} {$i < 10} {incr i} {place $c_rk [expr {$xa + $s * (3.0 + 2.0 * $i)}] $yk}
-    for {set i 0} {$i < 9} {incr i} {
-        set x1 [expr {$xa + $s * (3.0 + 2.0 * $i)}]
-        set x2 [expr {$xa + $s * (3.0 + 2.0 * ($i + 1))}]
-        if {$i % 2 == 0} {
-            r m1 [expr {min($x1,$x2)-0.49}] [expr {$yk-14.3}] [expr {max($x1,$x2)+0.49}] [expr {$yk-13.65}]
-        } else {
-            r m1 [expr {min($x1,$x2)-0.49}] [expr {$yk+13.65}] [expr {max($x1,$x2)+0.49}] [expr {$yk+14.3}]
-        }
-    }
+    string_units $c_rk 10 [expr {$xa + $s * 3.0}] [expr {$s * 2.0}] $yk 0.49 13.65 14.3
     set x9 [expr {$xa + $s * 21.0}]
     r m1 [expr {$x9-0.49}] [expr {$yk+13.65}] [expr {$x9+0.49}] 33.5
     # ep/en: drain bus to load head (m4), out to the latch on the lower m5 line

@@ -22,6 +22,13 @@ proc tie {kind x1 y1 x2 y2} {
     r hv${kind}sd $x1 $y1 $x2 $y2
     r m1 $x1 $y1 $x2 $y2
 }
+# a ring of ties around x1 y1 x2 y2, 1 um wide
+proc ring {kind x1 y1 x2 y2} {
+    tie $kind $x1 $y1 $x2 [expr {$y1+1.0}]
+    tie $kind $x1 [expr {$y2-1.0}] $x2 $y2
+    tie $kind $x1 $y1 [expr {$x1+1.0}] $y2
+    tie $kind [expr {$x2-1.0}] $y1 $x2 $y2
+}
 proc pin {name layer x1 y1 x2 y2} {
     bx $x1 $y1 $x2 $y2
     label $name c $layer

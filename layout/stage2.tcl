@@ -1,12 +1,6 @@
 # stage2 layout: nmos common source, pmos load, Miller Cc with Rz (um, y up)
 
 source [file join [file dirname [info script]] draw.tcl]
-proc ring {kind x1 y1 x2 y2} {
-    tie $kind $x1 $y1 $x2 [expr {$y1+1.0}]
-    tie $kind $x1 [expr {$y2-1.0}] $x2 $y2
-    tie $kind $x1 $y1 [expr {$x1+1.0}] $y2
-    tie $kind [expr {$x2-1.0}] $y1 $x2 $y2
-}
 
 units microns
 drc off
