@@ -46,11 +46,11 @@ presents the word to fuse.
 | csa_core | design/xschem/csa_core.sch, trim_leg.sch; layout/csa_core.tcl | PMOS pair 300u/1u, NMOS mirror 300u/1u with rsil degeneration (ten 244 Ohm units a side), binary rsil trim segments with hv NMOS shorting switches (Ron = 0.24 of each segment) at the VSS end of each leg; drawn in Magic, common-centroid (doc/csa_core_layout.png) |
 | stage2 | design/xschem/stage2.sch; layout/stage2.tcl | NMOS common source at 800 uA, PMOS load from PB, Cc 0.94 pF cmim (bottom plate on OUT) with Rz 1.6 kOhm rppd; drawn in Magic, the common source in 16 fingers with its sources strapped on both sides, the load as 80 fingers in two facing rows, 61 x 44 um (doc/stage2_layout.png) |
 | gain_net | design/xschem/gain_net.sch; layout/gain_net.tcl | 12 identical 5 kOhm rppd units (R : 5R), Cf 0.29 pF across each 5R; drawn in Magic, the units in one row in one orientation with dummies at both ends, each side's 5R string centred on its own R unit and the two sides mirror images, the two Cf side by side, 49 x 73 um (doc/gain_net_layout.png) |
-| cmp_strongarm | design/xschem/cmp_strongarm.sch | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer; the switching parts on a supply filtered by 250 Ohm and 5 pF |
-| ls_up, ls_dn | design/xschem/ls_up.sch, ls_dn.sch | level shifters VDDL to AVDD (code bits, CK; a full latch with weak keepers, so it holds a rail state with VDDL absent) and back (decision) |
-| csa_amp, csa_analog | design/spice/*.spice | hand-written levels above: the op-amp, and every analog block joined; the estimated loads of the routes between blocks (OUT1 in csa_amp, AP, AN and OUT in csa_analog's csa_routes, which the decks that join blocks themselves use too) |
+| cmp_strongarm | design/xschem/cmp_strongarm.sch; layout/cmp_strongarm.tcl | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer; the switching parts on a supply filtered by 250 Ohm and 5 pF; drawn in Magic, the pair a common-centroid quad of 16-finger units with dummies, each unit in its own well, cascodes, loads and second stage mirror images, the latch, its clock, the SR latch and the routes from the preamp mirror images about the latch's axis, the switching side and its 5 pF cmim apart on their own ties, 174 x 137 um (doc/cmp_strongarm_layout.png) |
+| ls_up, ls_dn | design/xschem/ls_up.sch, ls_dn.sch; layout/ls_up.tcl, ls_dn.tcl | level shifters VDDL to AVDD (code bits, CK; a full latch with weak keepers, so it holds a rail state with VDDL absent) and back (decision); drawn in Magic, one ls_up cell for the six copies with its supplies as rails across it, 15.35 x 12.77 um, and ls_dn with its halves mirror images, 9.80 x 5.80 um (doc/ls_up_layout.png, doc/ls_dn_layout.png) |
+| csa_amp, csa_analog | design/spice/*.spice | hand-written levels above: the op-amp, and every analog block joined; the estimated loads of the routes between blocks (OUT1 in csa_amp; AP, AN and OUT in csa_analog's csa_routes, which the decks that join blocks themselves use too; OUT and VREF to the comparator and CK in trim_routes) |
 | trim_engine | rtl/trim_engine.sv, rtl/trim_engine_cosim.sv | the SAR (code and comparator clock follow the TRIM_EN pin), and its d_cosim wrapper (one input vector, one output vector); rtl/tb: its self-checking bench and reset test; flow/: the stock OpenROAD flow on sg13g2_stdcell |
-| csa_model | model/csa_model.sv | the real-number model for the controller's top level, its parameters from model/blocks.sp at each corner |
+| csa_model | model/csa_model.sv | the real-number model for the controller's top level, its parameters from model/blocks.sp at each corner; at the rails every state stays within the swing and leaving a rail waits for the first stage, as on the transistors (model/rails.sp against model/rails_tb.sv) |
 | trim_engine_x | design/spice/trim_engine_x.spice | the engine in an ngspice run: bridges, d_cosim, kit standard-cell buffers on VDDL |
 
 The leaves are drawn xschem schematics, the reasons for the sizes beside the
@@ -59,11 +59,12 @@ mirror device, is typed out by design/xschem/trim_leg.tcl (the files say so). `m
 flattens each leaf's netlist to one subcircuit (scripts/flatten.tcl), as signoff reads
 a cell. MOS junction areas and perimeters come from the kit's own formula: the kit
 symbols leave as/ad/ps/pd at 0, and the kit's sg13_hv subcircuits then compute them
-from w and ng; the drawn leaves' come from their extraction. Four leaves are drawn in
-Magic Tcl, one short script a leaf (layout/NAME.tcl, `make layout`): csa_core,
-gain_net, stage2 and bias_dist; every bench simulates them extracted (capacitance
-only). cmp_strongarm, ls_up and ls_dn are still their schematics, with estimated
-wire loads.
+from w and ng; the drawn leaves' come from their extraction. All seven leaves are
+drawn in Magic Tcl, one short script a leaf (layout/NAME.tcl, `make layout`, with
+the drawing steps they share in layout/draw.tcl): csa_core, gain_net, stage2,
+bias_dist, cmp_strongarm, ls_up and ls_dn; every bench simulates them extracted
+(capacitance only), and the wire loads inside the leaves are gone. The routes
+between the leaves are not drawn yet: their loads are estimates in the levels above.
 
 ## Results
 
@@ -240,7 +241,7 @@ and three ramp periods at each corner).
   `.ci/run`, which installs what it uses, runs `make` and then `make check`.
 - Outside CI: `make montecarlo` (the mismatch record, doc/montecarlo.md),
   `make crossings` (the crossing corners, doc/crossings.md), `make plots` (the
-  pictures of the core and the drawn leaves), `make schematic` (every row on the
+  pictures of the core and the drawn leaves; needs rsvg-convert from librsvg2-bin), `make schematic` (every row on the
   drawn schematics), `make offset-split` (doc/offset_budget.md), and after
   `make check`: `make curves` (the datasheet's curves, gnuplot; the target installs
   gnuplot-nox) and `make records` (doc/model_records.md).
@@ -263,12 +264,17 @@ and three ramp periods at each corner).
 ```
 design/xschem/   leaf cells (.sch, .sym); trim_leg.tcl types out the trim leg
 design/spice/    levels above: csa_amp, csa_analog, trim_engine_x
-layout/          csa_core.tcl, gain_net.tcl, stage2.tcl, bias_dist.tcl (the drawn leaves, Magic),
-                 rules.tcl + rules.drc (two kit rules), plot.rb
+layout/          csa_core.tcl, gain_net.tcl, stage2.tcl, bias_dist.tcl, cmp_strongarm.tcl,
+                 ls_up.tcl, ls_dn.tcl (the drawn leaves, Magic), draw.tcl (their shared
+                 steps), rules.tcl + rules.drc (two kit rules), plot.rb
 rtl/             trim_engine.sv, trim_engine_cosim.sv; tb/ its logic bench and reset test
-model/           csa_model.sv, its block simulations (blocks.sp) and bench (model.tcl)
+model/           csa_model.sv, its block simulations (blocks.sp), its bench (model.tcl) with
+                 the settling and rails decks and their testbenches (step_tb.sv, rails.sp,
+                 rails_tb.sv)
 flow/            the trim engine's OpenROAD configuration and flow.tcl
-benches/         one ngspice deck per figure group; trim.tcl, pwrup.tcl (commands)
+benches/         one ngspice deck per figure group (cmp.sp and sar.sp: the trim path's
+                 leaves); search.spice, the circuit and engine that trim_sar.sp, sar.sp
+                 and top.sp share; trim.tcl, pwrup.tcl (commands)
 scripts/         rampfit.tcl, flatten.tcl, deck.tcl, crossings.tcl, check.tcl (make check),
                  curves.tcl + curves/*.gp, tables.tcl, records.tcl, offset_split.tcl,
                  montecarlo.tcl, runtime.tcl (doc/)
