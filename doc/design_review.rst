@@ -30,7 +30,9 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
        ahead of the StrongARM latch, and runs its switching parts from a filtered
        supply (avdd_sw); the trim and top benches print kick_mv (change of OUT - VREF
        during the decision of bit 0); rows kick_top, kick_trim
-     - met: kick_top 0.116 mV worst (ff_cold); kick_trim 0.081 mV worst over 30 samples; limit 0.25 mV. Once missed on the
+     - met: kick_top 0.175 mV worst (ff_wcs_cold); kick_trim 0.140 mV worst over 30
+       samples; limit 0.25 mV (0.116 and 0.081 mV on commit a63ba87, with the comparator
+       and the shifters as schematics; the rise was not traced). Once missed on the
        extracted core (0.271 mV at ff_cold, AVDD bounce; doc/failures.md item 29)
    * - R2
      - Phase margin does not close at ff_cold with the plan's minima
@@ -51,12 +53,13 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
      - trim bench: offset_hot_mv and offset_cold_mv over 30 samples with the code
        trimmed at 27 C (same draws); pair and mirror 300 um2; trim_drift_hot and
        trim_drift_cold print a
-     - met: 1.091 mV at 125 C, 0.536 mV at -40 C worst over 30 samples (sample 15
-       reads 0.699 mV at 27 C). The worst of 30 moves whenever the netlists change,
+     - met: 0.907 mV at 125 C, 0.535 mV at -40 C worst over 30 samples (sample 25
+       reads 0.514 mV at 27 C). The worst of 30 moves whenever the netlists change,
        because every draw after a changed device changes: 0.818 and 0.479 mV in the
-       CI run of commit 24fb906, 0.997 and 0.525 mV in that of commit b8afd3b, these
-       with the leaves drawn. The mismatch record over 160 further seeds
-       (doc/montecarlo.md, F5) gives the spread and the tails
+       CI run of commit 24fb906, 0.997 and 0.525 mV in that of commit b8afd3b, 1.091
+       and 0.536 mV in that of commit a63ba87 (four leaves drawn), these with all
+       seven. The mismatch record over 160 further seeds (doc/montecarlo.md, F5, four
+       leaves drawn) gives the spread and the tails
    * - R5
      - Headroom at the wrong end: I_D R_deg grows 43% from ss_cold to ss_hot
      - gain bench prints pair_vsd_margin_mv (V_SD of each pair device minus the vdss of
@@ -256,4 +259,6 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
      - model bench: the rails run (model/rails.sp against model/rails_tb.sv), rows
        model_recovery (within 10%) and model_swing (no state past the swing) at every
        corner, signoff/erdel_sense.toml
-     - met: RECOVERY_FIGURES (doc/failures.md item 43)
+     - met: the recovery within 2.0 to 8.8% of the transistors' (ff_hot worst; limit
+       10%), no state past V_OL..V_OH at any corner, the settling agreement 1.0 to 4.9%
+       (doc/failures.md item 43)

@@ -36,7 +36,7 @@ if {![regexp -line {^dc_error_max_mv = (\S+)} $out - emax]} { puts stderr "recor
 set fh [open $md w]
 puts $fh "# Model records (generated)\n"
 puts $fh "Written by `make records` (scripts/records.tcl) from the real-number model (model/csa_model.sv)"
-puts $fh "with the parameters of $name: the model bench at tt (extracted core) and"
+puts $fh "with the parameters of $name: the model bench at tt (every leaf extracted) and"
 puts $fh "sample 1 of the trim bench (offset [dict get $trim offset_untrimmed_mv] mV at code 16, LSB [dict get $trim trim_lsb_mv] mV,"
 puts $fh "drift [dict get $trim trim_drift_cold] at -40 C and [dict get $trim trim_drift_hot] at 125 C). These are the model's figures, not"
 puts $fh "a transistor run; the model's trim transfer is linear in the code by construction.\n"

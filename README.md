@@ -71,27 +71,25 @@ between the leaves are not drawn yet: their loads are estimates in the levels ab
 Every row of the specification and of the project, from the CI run of record:
 `.ci/run` (`make`, then `make check`, which runs `signoff run` whole on
 signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml) on a
-clean clone of commit a63ba87 with an empty HOME, 2026-12-26 (later commits change only
-README.md and doc/): `92 passed, 0 failed`, exit 0, **26 min 44 s** on this machine's 8 cores (the
-run's own `ci: wall time` line; the three signoff runs 25.6 min). **csa_core,
-gain_net, stage2 and bias_dist are extracted** from their drawn layouts
-(layout/NAME.tcl; Magic, capacitance only) in every bench; cmp_strongarm, ls_up and
-ls_dn are their **schematics** (xschem netlists with estimated wire loads); the routes
-between blocks are estimates in the levels above; the model's figures come from the
-real-number model. signoff's own lines say "on the schematic" while any cell is a
-schematic. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C),
-ff_cold (3.6 V, -40 C), ff_hot (3.0 V, 125 C, bcs), and ff_wcs_cold (ff devices, wcs
-passives, 3.6 V, -40 C; doc/failures.md item 30); mismatch rows: 30 fixed seeds at tt.
-Offsets are at the sense input. The full tables (min, typical, max, per netlist
-source) are in doc/datasheet.md, section 5.
+clean clone of commit @COMMIT@ with an empty HOME, 2026-12-26 (later commits change only
+README.md and doc/): `92 passed, 0 failed`, exit 0, **@WALL@** on this machine's 8
+cores (the run's own `ci: wall time` line; the three signoff runs @SIGNOFFWALL@ min).
+**All seven leaves are extracted** from their drawn layouts (layout/NAME.tcl; Magic,
+capacitance only) in every bench; the routes between blocks are estimates in the
+levels above; the model's figures come from the real-number model. Corners: tt (3.3 V,
+27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C), ff_hot
+(3.0 V, 125 C, bcs), and ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C;
+doc/failures.md item 30); mismatch rows: 30 fixed seeds at tt. Offsets are at the
+sense input. The full tables (min, typical, max, per netlist source) are in
+doc/datasheet.md, section 5.
 
 | row | limit | worst figure | where | state | source |
 |---|---|---|---|---|---|
 | settle_1pct: 1% settling, 20 -> 80 mV step, worst of codes 0/16/31 | <= 120 ns | 71.5 ns | ss_hot | met | extracted leaves |
 | gain: closed-loop gain | 5.00 V/V +-1.5% | 4.987 V/V (4.987 to 4.989) | ff_hot | met | extracted leaves |
-| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate included | <= 1.0 mV | 0.699 mV | tt sample 15 | met | extracted leaves |
-| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.536 mV | tt sample 21 | met | extracted leaves |
-| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 1.091 mV | tt sample 15 | met | extracted leaves |
+| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate included | <= 1.0 mV | 0.514 mV | tt sample 25 | met | extracted leaves |
+| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.535 mV | tt sample 21 | met | extracted leaves |
+| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 0.907 mV | tt sample 25 | met | extracted leaves |
 | offset_untrimmed (reported) | none | -0.43 to +1.74 mV | tt, 30 samples | reported | extracted leaves |
 | phase_margin: worst of codes 0/16/31, comparator in reset and latched | >= 55 deg | 70.9 deg | ff_hot | met | extracted leaves |
 | supply_current: AVDD, trim idle | <= 1.4 mA | 1.046 mA | tt | met | extracted leaves |
@@ -99,7 +97,7 @@ source) are in doc/datasheet.md, section 5.
 | ramp_error_typical: 1 MHz 20-80 mV ramp | <= 2% | 0.062% | tt | met | extracted leaves |
 | ramp_error: the same at every corner | <= 3% | 0.068% | ff_cold | met | extracted leaves |
 | ramp_fit_delay: best-fit delay of the ramp | <= 30 ns | 19.6 ns | ff_wcs_cold | met | extracted leaves |
-| model_agreement: model against transistors on 1% settling, largest of codes 0/16/31 | <= 10% | 5.6% | ff_hot | met | model and extracted leaves |
+| model_agreement: model against transistors on 1% settling, largest of codes 0/16/31 | <= 10% | 4.9% | ff_hot | met | model and extracted leaves |
 | logic_bench: failed checks of the engine's bench around the model | 0 | 0 of 332 | | met | RTL, model |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | met | RTL |
 | flow_routed: routing violations, sg13g2_stdcell | 0 | 0 | | met | OpenROAD flow |
@@ -107,65 +105,78 @@ source) are in doc/datasheet.md, section 5.
 | flow setup / hold slack, fast corner, 5% derate | >= 0 ns | 9.43 / 0.12 ns | | met | routed engine |
 | stretch: settle_1pct_80ns | <= 80 ns | 71.5 ns | ss_hot | met (gates nothing) | extracted leaves |
 | stretch: slew | >= 20 V/us | 28.9 V/us | ss_hot | met (gates nothing) | extracted leaves |
-
-The worst trimmed offsets of the 30 fixed samples moved against the run before
-(0.626 / 0.525 / 0.997 mV on commit b8afd3b): every mismatch draw after a changed
-device changes, and the drawn leaves changed the netlists; the untrimmed spread
-moved with them (sigma 0.59 mV against 0.56). The mismatch record over 160 further parts is
-doc/montecarlo.md (`make montecarlo`, outside CI): 160 parts (100 at tt, 30 at
-each of the ss and ff process corners, on commit 1f9d35c, whose trim bench and
-drawn leaves equal those of a63ba87; 44 minutes on 8 cores),
-none beyond a limit: worst 0.68 mV at 27 C (ff), 0.74 mV at -40 C (tt), 1.06 mV at
-125 C (ss); 95% upper bound on the fraction beyond each limit 2.95% at tt (0 of 100)
-and 9.5% at ss and at ff (0 of 30 each). The normal fits of the signed offsets at
-125 C, the tightest, put 37 ppm (tt), 1000 ppm (ss) and 47 ppm (ff) beyond 1.5 mV:
-an extrapolation, which the 160 draws do not reach. The 27 C residual is not fitted
-(quantisation); its histogram shows the search's window, about -0.7 to +0.5 mV.
+| csa_leaves: gain_net_gain (the gain row with every leaf drawn) | 5.00 V/V +-1.5% | 4.987 V/V | ff_hot | met | extracted leaves |
+| csa_leaves: stage2_phase_margin | >= 55 deg | 70.9 deg | ff_hot | met | extracted leaves |
+| csa_leaves: bias_supply_current | <= 1.4 mA | 1.046 mA | tt | met | extracted leaves |
+| csa_leaves: cmp_threshold: OUT - VREF where the decisions change, / 5 | +-1.0 mV | -0.42 mV (-0.34 to -0.42) | ss_cold | met | extracted leaves |
+| csa_leaves: ls_up_trim_offset, ls_dn_trim_offset: search with +6.0 mV held, no mismatch | <= 1.0 mV | 0.387 mV (0.006 to 0.387) | ss_hot | met | extracted leaves |
 
 The project's own rows (signoff/erdel_sense/common.toml, trim.toml), same run:
-comparator kickback at OUT 0.116 mV worst (ff_cold; limit 0.25 mV, R1) and 0.081 mV
-over the mismatch set; input-pair headroom 327 mV worst (ss_hot; R5); trim transfer
-at 27 C over the mismatch set: code 0 at -13.23 mV or beyond, code 31 at +12.39 mV or
-beyond, steps 0.795 to 0.873 mV; the model's own settling 71.8 ns worst (ss_hot);
-power-up (D6, E5): the fuse code at the switches after power-up in either order and
-after an aborted search with TCLK stopped, the comparator clock low, nothing left in
-OUT against a part powered from t = 0, and 1.02 to 1.08 mA from AVDD while VDDL is
-absent, at every corner. Reported with no limit: input-referred noise 14.2 to 20.9
-nV/rtHz at 100 kHz and 13.8 to 20.4 nV/rtHz at 1 MHz, 44 to 66 uV rms from 10 Hz to
-10 MHz (estimates from .noise with the bench's sources), PSRR 80.7 dB at 100 kHz and
-61.1 dB at 1 MHz worst, CMRR 56.8 dB worst (with the bench's 50 Ohm / 1 Ohm sources),
-linear input from -43 mV (at most, ss_hot) to +483 mV (at least, ff_hot), idle VDDL
-current 0.3 nA.
+comparator kickback at OUT 0.175 mV worst (ff_wcs_cold; limit 0.25 mV, R1) and 0.140
+mV over the mismatch set (0.116 and 0.081 mV on commit a63ba87, with the comparator
+and the shifters as schematics; the cause of the rise was not traced); input-pair
+headroom 327 mV
+worst (ss_hot; R5); trim transfer at 27 C over the mismatch set: code 0 at -13.23 mV
+or beyond, code 31 at +12.39 mV or beyond, steps 0.795 to 0.873 mV; the model's own
+settling 71.7 ns worst (ss_hot); the model at the rails (rows model_recovery and
+model_swing): its recovery from each rail (SNSP 0.8 V for 100 ns, -0.1 V for 400 ns,
+each back to 50 mV; time to within 1% of the way from the rail) within 2.0 to 8.8% of
+the transistors' (ff_hot worst: 55.9 against 51.3 ns from the high rail), and no state
+of the model past V_OL..V_OH (doc/failures.md item 43); power-up (D6, E5): the fuse
+code at the switches after power-up in either order and after an aborted search with
+TCLK stopped, the comparator clock low, nothing left in OUT against a part powered
+from t = 0, and 1.02 to 1.07 mA from AVDD while VDDL is absent, at every corner.
+Reported with no limit: input-referred noise 14.2 to 20.9 nV/rtHz at 100 kHz and 13.8
+to 20.4 nV/rtHz at 1 MHz, 44 to 66 uV rms from 10 Hz to 10 MHz (estimates from .noise
+with the bench's sources), PSRR 80.7 dB at 100 kHz and 61.0 dB at 1 MHz worst, CMRR
+56.8 dB worst (with the bench's 50 Ohm / 1 Ohm sources), linear input from -43 mV (at
+most, ss_hot) to +483 mV (at least, ff_hot), idle VDDL current 0.3 nA.
+
+The worst trimmed offsets of the 30 fixed samples moved against the run before
+(0.699 / 0.536 / 1.091 mV on commit a63ba87, with cmp_strongarm, ls_up and ls_dn as
+schematics): every mismatch draw after a changed device changes, and drawing the
+comparator and the shifters changed the netlists; the untrimmed spread stayed at
+sigma 0.59 mV (mean +0.74 mV). The mismatch record over 160 further parts,
+doc/montecarlo.md (`make montecarlo`, outside CI), is from commit 1f9d35c, when
+cmp_strongarm, ls_up and ls_dn were still schematics: 100 parts at tt and 30 at each
+of the ss and ff process corners, none beyond a limit: worst 0.68 mV at 27 C (ff),
+0.74 mV at -40 C (tt), 1.06 mV at 125 C (ss); 95% upper bound on the fraction beyond
+each limit 2.95% at tt (0 of 100) and 9.5% at ss and at ff (0 of 30 each). The normal
+fits of the signed offsets at 125 C, the tightest, put 37 ppm (tt), 1000 ppm (ss) and
+47 ppm (ff) beyond 1.5 mV: an extrapolation, which the 160 draws do not reach. It has
+not been run again with every leaf drawn.
 
 The drawn leaves alone (signoff/csa_core.toml and signoff/csa_leaves.toml, same run):
-DRC zero errors (the kit's KLayout deck) and LVS match for csa_core (331 x 110 um),
-gain_net (49 x 73 um), stage2 (61 x 44 um) and bias_dist (41 x 21 um);
+DRC zero errors (the kit's KLayout deck) and LVS match for all seven: csa_core (331 x
+110 um), gain_net (49 x 73 um), stage2 (61 x 44 um), bias_dist (41 x 21 um),
+cmp_strongarm (174 x 137 um), ls_up (15.35 x 12.77 um) and ls_dn (9.80 x 5.80 um);
 core_trim_span 21.6 mV (at least 20.7 mV at the op-amp inputs, tt, extracted); the
 extracted gain network's 5R/R 0.00005% off 5 (limit 0.1%) and its AP and AN
-capacitance equal within 0.13% (limit 2%, worst ff_cold), every corner. The locked
-leaf rows read met with the four leaves extracted (gain_net_gain 4.987 V/V,
-stage2_phase_margin 70.9 deg, bias_supply_current 1.046 mA) but stand in
-signoff/pending: their benches hold cmp_strongarm, ls_up and ls_dn too, which are not
-drawn yet, and signoff binds a row once every leaf of its bench is drawn; the trim
-path's rows (cmp_threshold, ls_up_trim_offset, ls_dn_trim_offset) wait for their
-benches, which come with those leaves. The two kit rules measured by layout/rules.tcl
-on the drawn core: LU.b 9.65 um (at most 20), Metal1 wide-line space 0.80 um (at least
-0.22), Metal2-5 1.74 um (at least 0.24); their rows in csa_core.toml stand in
-signoff/pending on a tool limit (reason "tool:"), and tests/rules_core.test holds them
-in `make check`. Planted faults, all six caught in that run: the gain network's sense
-pins swapped in csa_analog (row gain), the OUT route's estimated load typed 50p for
-50f (row model_settle, the model's settling past 120 ns at ss_hot), a slip in the
-common-centroid pattern of the core's layout script (LVS), a gain-network unit
-mistyped in the schematic and not in the drawing (LVS of csa_leaves), the R unit drawn
-0.8% long, which LVS lets through (row gain_net_ratio), and the last bit's decision
-dropped from WORD in the engine (row logic_bench).
+capacitance equal within 0.13% (limit 2%, worst ff_cold); the comparator's threshold
+-0.34 to -0.42 mV at the sense input against the plan's -0.4 +- 0.2 mV (own row
+cmp_threshold_budget; the first drawing read -0.08 mV at ff_hot, doc/failures.md item
+44), every corner. The search bench with +6.0 mV held trims to codes 22 to 26 across
+the corners; once, outside CI, it read 20.0 mV with ls_dn's output held low and 7.44 mV
+with the MSB shifter's input held low, but under 1.0 mV with bit 3's shifter held
+either way (doc/failures.md item 42; signoff/pending, sar_shifter_coverage). The two
+kit rules measured by layout/rules.tcl on the drawn core: LU.b 9.65 um (at most 20),
+Metal1 wide-line space 0.80 um (at least 0.22), Metal2-5 1.74 um (at least 0.24); their
+rows in csa_core.toml stand in signoff/pending on a tool limit (reason "tool:"), and
+tests/rules_core.test holds them in `make check`. Planted faults, all seven caught in
+that run: the gain network's sense pins swapped in csa_analog (row gain), the OUT
+route's estimated load typed 50p for 50f (row phase_margin, 38 to 44 deg), a slip in
+the common-centroid pattern of the core's layout script (LVS), a slip in the
+comparator pair's common-centroid quad, one unit typed A for B (LVS: 480 against 160
+um), a gain-network unit mistyped in the schematic and not in the drawing (LVS of
+csa_leaves), the R unit drawn 0.8% long, which LVS lets through (row gain_net_ratio),
+and the last bit's decision dropped from WORD in the engine (row logic_bench).
 
 signoff/erdel_sense.toml: **SIGNOFF PASS** (every check passed; faults: 3 of 3
-caught). signoff/csa_core.toml: SIGNOFF OPEN, only on the six rule rows above, which
-signoff cannot read from a command that measures a GDS. signoff/csa_leaves.toml:
-SIGNOFF OPEN, only on the six leaf rows above. Neither is a sign-off of the macro
-while those stand. Crossing corners outside CI: doc/crossings.md (`make crossings`,
-an earlier commit, named there).
+caught). signoff/csa_leaves.toml: **SIGNOFF PASS** (every row of the six leaves met
+with every leaf of each bench drawn; faults 3 of 3). signoff/csa_core.toml: SIGNOFF
+OPEN, only on the six rule rows above, which signoff cannot read from a command that
+measures a GDS. Crossing corners outside CI: doc/crossings.md (`make crossings`, on
+the commit named there).
 
 ### Verification time
 
@@ -173,7 +184,7 @@ Run-minutes of the CI run of record, configuration by configuration and bench by
 bench, from the run's own files (`tclsh scripts/runtime.tcl` on its three run
 folders: a run's minutes are its folder's last write less its command's start, with
 eight runs sharing the machine). Against 240 run-minutes (30 minutes on 8 cores); a
-2-core machine needs about 80 minutes for the same.
+2-core machine needs about 105 minutes for the same.
 
 | configuration | bench or check | runs | run-minutes | longest run (min) | wall (min) |
 |---|---|---|---|---|---|
@@ -184,37 +195,56 @@ eight runs sharing the machine). Against 240 run-minutes (30 minutes on 8 cores)
 | csa_core | check pex | | | | 0.1 |
 | csa_core | check spec | | | | 0.1 |
 | csa_core | check faults | | | | 0.1 |
-| csa_core | benches in all | | 0.4 | | |
+| csa_core | benches in all | | 0.3 | | |
+| csa_leaves | bench cmp | 5 | 10.0 | 2.1 | |
 | csa_leaves | bench gain | 5 | 0.8 | 0.2 | |
-| csa_leaves | bench loop | 5 | 3.9 | 1.3 | |
+| csa_leaves | bench loop | 5 | 4.3 | 1.0 | |
 | csa_leaves | bench netmatch | 5 | 0.0 | 0.0 | |
+| csa_leaves | bench sar | 5 | 9.6 | 2.2 | |
 | csa_leaves | bench supply | 1 | 0.1 | 0.1 | |
-| csa_leaves | fault gain_net_unit_long: bench netmatch | 5 | 0.1 | 0.0 | |
-| csa_leaves | check drc | | | | 0.1 |
+| csa_leaves | fault gain_net_unit_long: bench netmatch | 5 | 0.0 | 0.0 | |
+| csa_leaves | check drc | | | | 0.2 |
 | csa_leaves | check lvs | | | | 0.1 |
 | csa_leaves | check pex | | | | 0.1 |
-| csa_leaves | check spec | | | | 1.3 |
+| csa_leaves | check spec | | | | 4.2 |
 | csa_leaves | check faults | | | | 0.1 |
-| csa_leaves | benches in all | | 4.9 | | |
-| erdel_sense | bench char | 6 | 1.8 | 0.4 | |
-| erdel_sense | bench flow | 1 | 4.6 | 4.6 | |
+| csa_leaves | benches in all | | 24.9 | | |
+| erdel_sense | bench char | 6 | 1.8 | 0.3 | |
+| erdel_sense | bench flow | 1 | 4.3 | 4.3 | |
 | erdel_sense | bench gain | 6 | 1.0 | 0.2 | |
-| erdel_sense | bench logic | 1 | 1.2 | 1.2 | |
-| erdel_sense | bench loop | 6 | 4.5 | 1.1 | |
-| erdel_sense | bench model | 6 | 13.7 | 2.5 | |
-| erdel_sense | bench pwrup | 6 | 23.7 | 4.1 | |
-| erdel_sense | bench settle | 6 | 7.7 | 1.4 | |
-| erdel_sense | bench slew | 6 | 4.0 | 0.7 | |
+| erdel_sense | bench logic | 1 | 2.1 | 2.1 | |
+| erdel_sense | bench loop | 6 | 4.5 | 0.9 | |
+| erdel_sense | bench model | 6 | 23.4 | 4.1 | |
+| erdel_sense | bench pwrup | 6 | 28.8 | 5.1 | |
+| erdel_sense | bench settle | 6 | 10.0 | 1.8 | |
+| erdel_sense | bench slew | 6 | 5.4 | 0.9 | |
 | erdel_sense | bench supply | 1 | 0.1 | 0.1 | |
-| erdel_sense | bench top | 6 | 14.8 | 2.7 | |
-| erdel_sense | bench trim | 30 | 61.1 | 2.3 | |
-| erdel_sense | fault csa_analog_out_load_unit: bench model | 6 | 11.6 | 2.0 | |
-| erdel_sense | fault csa_analog_sense_swap: bench gain | 6 | 0.8 | 0.2 | |
-| erdel_sense | fault trim_engine_word_last_bit: bench logic | 1 | 0.9 | 0.9 | |
-| erdel_sense | check spec | | | | 18.0 |
-| erdel_sense | check faults | | | | 6.0 |
-| erdel_sense | benches in all | | 151.5 | | |
-| all | benches in all | | 156.8 | | |
+| erdel_sense | bench top | 6 | 19.9 | 3.6 | |
+| erdel_sense | bench trim | 30 | 72.7 | 2.8 | |
+| erdel_sense | fault csa_analog_out_load_unit: bench loop | 6 | 4.3 | 0.8 | |
+| erdel_sense | fault csa_analog_sense_swap: bench gain | 6 | 0.9 | 0.2 | |
+| erdel_sense | fault trim_engine_word_last_bit: bench logic | 1 | 1.8 | 1.8 | |
+| erdel_sense | check spec | | | | 23.0 |
+| erdel_sense | check faults | | | | 2.4 |
+| erdel_sense | benches in all | | 181.0 | | |
+| all | benches in all | | 206.3 | | |
+
+CI took **31 min 4 s**, a minute over the 30 minutes that this work aimed at (still
+inside the 60 minutes the project holds CI to). The run before it, on commit fe42928
+with the same benches but the OUT-load fault aimed at the settle bench, took 31 min
+52 s with the benches about 12% faster (trim 61.6 run-minutes against 72.7 here: the
+machine varies); the first run with every leaf drawn, on commit 0837e72, took 39 min
+21 s. What the drawn trim path and its rows added: the sar and cmp benches of
+csa_leaves (about 20 run-minutes; a decision every 100 ns in place of 200 ns halved
+the cmp deck's transient, with equal thresholds, but not its run-minutes), the rails
+run in the model bench (its blocks deck now runs the rails transient in place of the
+1 V step the model no longer uses, and the rails deck lost its dead time, with equal
+figures), and the drawn comparator and shifters in every deck. The planted OUT-load
+fault moved from the model bench to the loop bench, the shortest whose row catches it
+(12.0 to 2.4 minutes of faults' wall time). In the run's own files signoff started
+the benches in the order their rows first name them, not in the order the
+configurations list them (longest first since commit 2df269c), so that listing
+changed nothing.
 
 No bench was shortened by judging less: the trim bench's 27 C transfer is one DC
 sweep, its -40 and 125 C figures need codes 0, 31 and the trimmed code only, and its
@@ -224,13 +254,12 @@ every deck has 1 TOhm from each node to ground, which ended the cold corners' pi
 searches (the settle deck at sf, -40 C: 11 minutes for three codes, 24 s for one after,
 doc/failures.md item 40; pwrup at ss_cold: 10.4 minutes in a whole signoff run of the
 working tree after commit 28e5d90, 3.5 in `signoff sim` at that corner with it);
-the top, slew and settle decks and the model's slew step lost their dead time, with
-equal figures (doc/verification_time.md). The benches that stay long do so
-because of what they judge: the trim bench (30 samples, each a whole search through
-the engine), the model bench (block simulations and a transistor settle at each
-corner, and again under its planted fault), the power-up bench (three supply
-sequences from random flop states at each corner) and the top bench (a whole search
-and three ramp periods at each corner).
+the top, slew and settle decks lost their dead time, with equal figures
+(doc/verification_time.md). The benches that stay long do so because of what they
+judge: the trim bench (30 samples, each a whole search through the engine), the
+model bench (block simulations, a transistor settle and the rails run at each
+corner), the power-up bench (three supply sequences from random flop states at each
+corner) and the top bench (a whole search and three ramp periods at each corner).
 
 ## Commands
 

@@ -55,8 +55,8 @@ TRIM_EN falls against TCLK.
 The correction is (c - 16) x LSB; the LSB is 0.8 mV nominal at 27 C (0.79 to 0.87 mV
 per step over the mismatch set) and follows the input pair's I_D/gm with temperature
 (about -14% at -40 C and +20% at 125 C, trim_drift_cold and trim_drift_hot of sample
-1): the trim bench in the CI run of record (`make check` on commit a63ba87, extracted
-leaves, 30 samples at tt). Sign: the offset printed by the benches is (OUT - 0.4 V)/5 with the
+1): the trim bench in the CI run of record (`make check` on commit @COMMIT@, every
+leaf extracted, 30 samples at tt). Sign: the offset printed by the benches is (OUT - 0.4 V)/5 with the
 inputs shorted; the search picks the code whose correction cancels it.
 
 ## Aborting and repeating
@@ -73,5 +73,6 @@ already hold.
   rejected.
 - The offset after fusing can be read at 27 C as (OUT - 0.4 V)/5 with the inputs
   shorted: at most 1.0 mV (row offset_trimmed_27, which includes the comparator's
-  mismatch and the decision-noise estimate; 0.70 mV worst over the 30 samples of the
-  same run, extracted leaves; doc/montecarlo.md for 160 further parts).
+  mismatch and the decision-noise estimate; 0.51 mV worst over the 30 samples of the
+  same run, every leaf extracted; doc/montecarlo.md for 160 further parts, with
+  cmp_strongarm, ls_up and ls_dn still schematics).
