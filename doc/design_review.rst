@@ -217,11 +217,12 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
        deck profiled and cut; rshunt against the cold corners' pivot searches; dead
        time cut from top and slew; the run-minute table (README) from the CI run's
        files (scripts/runtime.tcl)
-     - met: CI 26 min 44 s on 8 cores (`ci: wall time` of the run of record), 157
-       run-minutes (a run of commit a4235e6 before the settle deck lost its dead time took
-       30.7 min); the trim bench's figures before and after agree on 5 samples
-       (doc/verification_time.md). The variant's configuration is not in the table
-       yet: it is not built
+     - met for the four leaves drawn before (26 min 44 s on commit a63ba87, 157
+       run-minutes); with all seven drawn and the trim path's rows added (cmp, sar, the
+       model's rails run): 31 min 4 s on 8 cores, 206 run-minutes (`ci: wall time` of the
+       run of record, commit 2df269c; README, verification time), a minute over the 30
+       minutes aimed at and inside the project's 60. The variant's configuration is not
+       in the table yet: it is not built
    * - F5
      - A normal fit to absolute offsets understates the tails; the 27 C residual is a
        uniform quantisation; a sample with no offset would drop out

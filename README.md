@@ -71,9 +71,9 @@ between the leaves are not drawn yet: their loads are estimates in the levels ab
 Every row of the specification and of the project, from the CI run of record:
 `.ci/run` (`make`, then `make check`, which runs `signoff run` whole on
 signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml) on a
-clean clone of commit @COMMIT@ with an empty HOME, 2026-12-26 (later commits change only
-README.md and doc/): `92 passed, 0 failed`, exit 0, **@WALL@** on this machine's 8
-cores (the run's own `ci: wall time` line; the three signoff runs @SIGNOFFWALL@ min).
+clean clone of commit 2df269c with an empty HOME, 2026-12-26 (later commits change only
+README.md, doc/ and the wording that scripts/records.tcl writes into doc/model_records.md): `92 passed, 0 failed`, exit 0, **31 min 4 s** on this machine's 8
+cores (the run's own `ci: wall time` line; the three signoff runs 30.0 min).
 **All seven leaves are extracted** from their drawn layouts (layout/NAME.tcl; Magic,
 capacitance only) in every bench; the routes between blocks are estimates in the
 levels above; the model's figures come from the real-number model. Corners: tt (3.3 V,
@@ -164,7 +164,7 @@ Metal1 wide-line space 0.80 um (at least 0.22), Metal2-5 1.74 um (at least 0.24)
 rows in csa_core.toml stand in signoff/pending on a tool limit (reason "tool:"), and
 tests/rules_core.test holds them in `make check`. Planted faults, all seven caught in
 that run: the gain network's sense pins swapped in csa_analog (row gain), the OUT
-route's estimated load typed 50p for 50f (row phase_margin, 38 to 44 deg), a slip in
+route's estimated load typed 50p for 50f (row phase_margin, 37.9 to 47.0 deg), a slip in
 the common-centroid pattern of the core's layout script (LVS), a slip in the
 comparator pair's common-centroid quad, one unit typed A for B (LVS: 480 against 160
 um), a gain-network unit mistyped in the schematic and not in the drawing (LVS of

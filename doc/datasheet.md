@@ -13,7 +13,7 @@ schematic, the extracted leaves or the model. "Extracted leaves": all seven leav
 their drawn layouts (capacitance only), the routes between blocks estimated in the
 levels above. Sizes and design values (R, Cf, Cc,
 currents) are the schematics'; a simulated figure in sections 1 to 4 comes from the
-CI run of record (`make check` on commit @COMMIT@, extracted leaves) unless it names
+CI run of record (`make check` on commit 2df269c, extracted leaves) unless it names
 another run.
 
 ## 1. Design
