@@ -96,7 +96,7 @@ proc table {run source} {
 proc model_table {run} {
     global corners
     set cols {
-        {corner G (V/V) F_T (MHz) F_C (MHz) PM (deg) tau_f (ns) {SR rise (V/us)} {SR fall (V/us)} {T_SAT low (ns)} {T_SAT high (ns)}}
+        {corner {G (V/V)} {F_T (MHz)} {F_C (MHz)} {PM (deg)} {tau_f (ns)} {SR rise (V/us)} {SR fall (V/us)} {T_SAT low (ns)} {T_SAT high (ns)}}
         {model_g model_f_t_mhz model_f_c_mhz model_pm_deg model_tau_f_ns model_sr_rise_vus model_sr_fall_vus model_t_sat_l_ns model_t_sat_h_ns}
         {corner {settle, model (ns)} {settle, transistors (ns)} {difference (%)} {recovery from high, model (ns)} {transistors (ns)} {recovery from low, model (ns)} {transistors (ns)} {larger difference (%)} {swing excess (mV)}}
         {settle_ns_model settle_ns_tran settle_err_pct recovery_hi_ns_model recovery_hi_ns_tran recovery_lo_ns_model recovery_lo_ns_tran recovery_err_pct swing_excess_mv}
@@ -133,9 +133,10 @@ six corners (the trim rows: 30 mismatch samples at tt).
 
 ### Schematic
 
-Every leaf as drawn in xschem, with its estimated wire loads: `make schematic`
-on commit $scommit. The trim bench (30 samples) is not part of this run: its rows read
-'not run on this source'.
+Every leaf as drawn in xschem (no wire loads inside the leaves: they went when the
+leaves were drawn), the routes between blocks estimated in the levels above: `make
+schematic` on commit $scommit. The trim bench (30 samples) is not part of this run:
+its rows read 'not run on this source'.
 
 [table $srun schematic]
 
@@ -143,7 +144,8 @@ on commit $scommit. The trim bench (30 samples) is not part of this run: its row
 
 The real-number model (model/csa_model.sv) with its parameters from the block
 simulations of the model bench at each corner (extracted leaves), against the
-transistors' settling, worst of codes 0, 16 and 31: `make check` on commit $commit.
+transistors' settling, worst of codes 0, 16 and 31, and their recovery from each
+rail: `make check` on commit $commit.
 
 [model_table $xrun]
 

@@ -192,27 +192,25 @@ ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C); VDDL 1.2 / 1.08 / 1.08 / 1
 
 ### Extracted leaves
 
-csa_core, gain_net, stage2 and bias_dist extracted from their drawn layouts
-(capacitance only), cmp_strongarm, ls_up and ls_dn their schematics with estimated
-wire loads, the routes between blocks estimated in the levels above: `make check`
-(the CI run) on commit a63ba87, six corners (the trim rows: 30 mismatch samples at
-tt).
+Every leaf extracted from its drawn layout (capacitance only), the routes between
+blocks estimated in the levels above: `make check` (the CI run) on commit 2df269c,
+six corners (the trim rows: 30 mismatch samples at tt).
 
 | parameter | figure | min | typical | max | limit | unit | status |
 |---|---|---|---|---|---|---|---|
-| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 40.18 | 54.12 | 71.53 | <= 120 | ns | met |
+| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 40.17 | 54.11 | 71.52 | <= 120 | ns | met |
 | closed-loop gain, 5.00 V/V within 1.5% (extracted core) | gain.gain_vv (6 values) | 4.987 | 4.988 | 4.989 | >= 4.925, <= 5.075 | V/V | met |
-| input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv (30 values) | 0.0675 | 0.2888 | 0.6986 | <= 1.0 | mV | met |
-| input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv (30 values) | 0.0453 | 0.281 | 0.5361 | <= 1.5 | mV | met |
-| input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv (30 values) | 0.0673 | 0.4517 | 1.091 | <= 1.5 | mV | met |
+| input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv (30 values) | 0.0659 | 0.2736 | 0.5141 | <= 1.0 | mV | met |
+| input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv (30 values) | 0.0439 | 0.2796 | 0.5347 | <= 1.5 | mV | met |
+| input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv (30 values) | 0.0653 | 0.3384 | 0.907 | <= 1.5 | mV | met |
 | input offset before trim (reported, no limit) | trim.offset_untrimmed_mv (30 values) | -0.4335 | 0.8304 | 1.745 | none | mV | reported |
-| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 70.93 | 77.86 | 83.62 | >= 55 | deg | met |
+| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 70.9 | 77.84 | 83.59 | >= 55 | deg | met |
 | analog supply current with trim idle | supply.iavdd_ma (tt) | 1.046 | 1.046 | 1.046 | <= 1.4 | mA | met |
 | whole circuit on transistors: the trim search completes | top.trim_done (6 values) | 1 | 1 | 1 | >= 1 |  | met |
-| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0616 | 0.0616 | 0.0616 | <= 2.0 | % | met |
-| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.0509 | 0.0616 | 0.0684 | <= 3.0 | % | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0615 | 0.0615 | 0.0615 | <= 2.0 | % | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.0507 | 0.0615 | 0.0683 | <= 3.0 | % | met |
 | best-fit delay of the reproduced ramp | top.fit_delay_ns (6 values) | 12.9 | 17.9 | 19.6 | <= 30 | ns | met |
-| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 0.86 | 1.092 | 5.561 | <= 10 | % | met |
+| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 1.008 | 1.18 | 4.883 | <= 10 | % | met |
 | failed checks of the trim engine's self-checking bench | logic.failures (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | outputs unknown after reset, in Icarus | logic.reset_unknowns (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | routing violations of the trim engine in the sg13g2_stdcell flow | flow.route_violations (tt) | 0 | 0 | 0 | <= 0 |  | met |
@@ -220,11 +218,13 @@ tt).
 | flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2956 | 0.2956 | 0.2956 | >= 0 | ns | met |
 | flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.429 | 9.429 | 9.429 | >= 0 | ns | met |
 | flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1246 | 0.1246 | 0.1246 | >= 0 | ns | met |
-| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 40.18 | 54.12 | 71.53 | <= 80 | ns | met (stretch) |
-| stretch: output slew rate | slew.slew_vus (6 values) | 28.9 | 38.65 | 51.05 | >= 20 | V/us | met (stretch) |
-| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.06203 | 0.07973 | 0.1163 | <= 0.25 | mV | met |
-| R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327 | 476.1 | 590.1 | >= 0 | mV | met |
-| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 40.25 | 54.2 | 71.8 | <= 120 | ns | met |
+| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 40.17 | 54.11 | 71.52 | <= 80 | ns | met (stretch) |
+| stretch: output slew rate | slew.slew_vus (6 values) | 28.92 | 38.68 | 51.07 | >= 20 | V/us | met (stretch) |
+| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.1048 | 0.1381 | 0.1746 | <= 0.25 | mV | met |
+| R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327 | 476 | 590.1 | >= 0 | mV | met |
+| the model against the transistors on the recovery from each rail (SNSP 0.8 V for 100 ns, past V_OH; -0.1 V for 400 ns, below V_OL): time to within 1% of the way from the rail, the larger error of the two | model.recovery_err_pct (6 values) | 2.002 | 3.863 | 8.804 | <= 10 | % | met |
+| how far any state of the model that stage 2 passes on leaves V_OL..V_OH in the rails run (0: none) | model.swing_excess_mv (6 values) | 0 | 0 | 0 | <= 0 | mV | met |
+| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 40.25 | 54.1 | 71.65 | <= 120 | ns | met |
 | D6, E5: the fuse code at the trim switches after power-up in either order and after an aborted search, from random flop states | pwrup.code_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | E5: the comparator clock low wherever TRIM_EN is low, also after aborting with it high | pwrup.ck_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | D6: what power-up or an abort leaves in OUT, against the same part powered from t = 0 | pwrup.out_shift_mv (6 values) | 0 | 0 | 0 | <= 0.05 | mV | met |
@@ -232,16 +232,16 @@ tt).
 | input-referred noise density at 100 kHz, an estimate from .noise with the bench's sources (reported) | char.noise_100k_nv (6 values) | 14.2 | 17.01 | 20.9 | none | nV/rtHz | reported |
 | input-referred noise density at 1 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_1m_nv (6 values) | 13.8 | 16.6 | 20.44 | none | nV/rtHz | reported |
 | input-referred noise integrated from 10 Hz to 10 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_rms_uv (6 values) | 44.16 | 53.3 | 66.1 | none | uV | reported |
-| supply rejection at 100 kHz, input-referred (reported) | char.psrr_100k_db (6 values) | 80.72 | 83 | 84.89 | none | dB | reported |
-| supply rejection at 1 MHz, input-referred (reported) | char.psrr_1m_db (6 values) | 61.11 | 63.44 | 65.25 | none | dB | reported |
+| supply rejection at 100 kHz, input-referred (reported) | char.psrr_100k_db (6 values) | 80.69 | 82.96 | 84.87 | none | dB | reported |
+| supply rejection at 1 MHz, input-referred (reported) | char.psrr_1m_db (6 values) | 61.05 | 63.39 | 65.19 | none | dB | reported |
 | common-mode rejection at 100 kHz with the bench's 50 Ohm / 1 Ohm sources (reported) | char.cmrr_100k_db (6 values) | 56.84 | 57.87 | 59.24 | none | dB | reported |
 | common-mode rejection at 1 MHz with the bench's sources (reported) | char.cmrr_1m_db (6 values) | 56.8 | 57.82 | 59.12 | none | dB | reported |
 | lowest SNSP with the incremental gain within 1% (reported) | char.vin_min_mv (6 values) | -54.96 | -51.25 | -43.46 | none | mV | reported |
-| highest SNSP with the incremental gain within 1% (reported) | char.vin_max_mv (6 values) | 483.4 | 549.7 | 613.5 | none | mV | reported |
+| highest SNSP with the incremental gain within 1% (reported) | char.vin_max_mv (6 values) | 483.3 | 549.7 | 613.3 | none | mV | reported |
 | OUT at the lowest linear input (reported) | char.vout_min_v (6 values) | 0.1283 | 0.1481 | 0.1863 | none | V | reported |
-| OUT at the highest linear input (reported) | char.vout_max_v (6 values) | 2.814 | 3.145 | 3.463 | none | V | reported |
-| VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.000317 | 0.000317 | 0.000317 | none | uA | reported |
-| R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv (30 values) | 0.0793 | 0.07985 | 0.0812 | <= 0.25 | mV | met |
+| OUT at the highest linear input (reported) | char.vout_max_v (6 values) | 2.813 | 3.145 | 3.462 | none | V | reported |
+| VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.000307 | 0.000307 | 0.000307 | none | uA | reported |
+| R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv (30 values) | 0.1366 | 0.1384 | 0.1397 | <= 0.25 | mV | met |
 | second review, case 2: correction at code 0 reaches -12 mV (sense input, 27 C) | trim.trim_span_lo_mv (30 values) | -13.75 | -13.43 | -13.23 | <= -12.0 | mV | met |
 | second review, case 2: correction at code 31 reaches +12 mV (sense input, 27 C) | trim.trim_span_hi_mv (30 values) | 12.39 | 12.6 | 12.88 | >= 12.0 | mV | met |
 | second review, case 2: smallest step of the 32-code transfer, 0.8 mV - 1/4 LSB | trim.trim_step_min_mv (30 values) | 0.7946 | 0.8231 | 0.8501 | >= 0.6 | mV | met |
@@ -249,25 +249,26 @@ tt).
 
 ### Schematic
 
-Every leaf as drawn in xschem, with its estimated wire loads: `make schematic`
-on commit a63ba87. The trim bench (30 samples) is not part of this run: its rows read
-'not run on this source'.
+Every leaf as drawn in xschem (no wire loads inside the leaves: they went when the
+leaves were drawn), the routes between blocks estimated in the levels above: `make
+schematic` on commit c5fb820 (its netlists, benches and configuration those of 2df269c). The trim bench (30 samples) is not part of this run:
+its rows read 'not run on this source'.
 
 | parameter | figure | min | typical | max | limit | unit | status |
 |---|---|---|---|---|---|---|---|
-| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 38.77 | 53.09 | 71.14 | <= 120 | ns | met |
+| 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 38.77 | 53.09 | 71.15 | <= 120 | ns | met |
 | closed-loop gain, 5.00 V/V within 1.5% (extracted core) | gain.gain_vv (6 values) | 4.987 | 4.988 | 4.989 | >= 4.925, <= 5.075 | V/V | met |
 | input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv | | | | <= 1.0 | mV | not run on this source |
 | input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv | | | | <= 1.5 | mV | not run on this source |
 | input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv | | | | <= 1.5 | mV | not run on this source |
 | input offset before trim (reported, no limit) | trim.offset_untrimmed_mv | | | | none | mV | not run on this source |
-| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 71.2 | 78.23 | 84.19 | >= 55 | deg | met |
+| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 71.23 | 78.26 | 84.22 | >= 55 | deg | met |
 | analog supply current with trim idle | supply.iavdd_ma (tt) | 1.046 | 1.046 | 1.046 | <= 1.4 | mA | met |
 | whole circuit on transistors: the trim search completes | top.trim_done (6 values) | 1 | 1 | 1 | >= 1 |  | met |
 | 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0601 | 0.0601 | 0.0601 | <= 2.0 | % | met |
 | 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.047 | 0.0601 | 0.0715 | <= 3.0 | % | met |
 | best-fit delay of the reproduced ramp | top.fit_delay_ns (6 values) | 13 | 18 | 19.7 | <= 30 | ns | met |
-| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 1.126 | 1.392 | 6.458 | <= 10 | % | met |
+| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 1.364 | 1.494 | 5.868 | <= 10 | % | met |
 | failed checks of the trim engine's self-checking bench | logic.failures (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | outputs unknown after reset, in Icarus | logic.reset_unknowns (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | routing violations of the trim engine in the sg13g2_stdcell flow | flow.route_violations (tt) | 0 | 0 | 0 | <= 0 |  | met |
@@ -275,11 +276,13 @@ on commit a63ba87. The trim bench (30 samples) is not part of this run: its rows
 | flow_hold_slow | flow.hold_slack_slow_ns (tt) | 0.2956 | 0.2956 | 0.2956 | >= 0 | ns | met |
 | flow_setup_fast | flow.setup_slack_fast_ns (tt) | 9.429 | 9.429 | 9.429 | >= 0 | ns | met |
 | flow_hold_fast | flow.hold_slack_fast_ns (tt) | 0.1246 | 0.1246 | 0.1246 | >= 0 | ns | met |
-| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 38.77 | 53.09 | 71.14 | <= 80 | ns | met (stretch) |
+| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 38.77 | 53.09 | 71.15 | <= 80 | ns | met (stretch) |
 | stretch: output slew rate | slew.slew_vus (6 values) | 28.76 | 38.34 | 50.8 | >= 20 | V/us | met (stretch) |
-| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.05936 | 0.07683 | 0.09519 | <= 0.25 | mV | met |
+| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.06381 | 0.08206 | 0.1032 | <= 0.25 | mV | met |
 | R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327.1 | 476.2 | 590.1 | >= 0 | mV | met |
-| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 38.5 | 53 | 71.3 | <= 120 | ns | met |
+| the model against the transistors on the recovery from each rail (SNSP 0.8 V for 100 ns, past V_OH; -0.1 V for 400 ns, below V_OL): time to within 1% of the way from the rail, the larger error of the two | model.recovery_err_pct (6 values) | 1.568 | 2.725 | 9.978 | <= 10 | % | met |
+| how far any state of the model that stage 2 passes on leaves V_OL..V_OH in the rails run (0: none) | model.swing_excess_mv (6 values) | 0 | 0 | 0 | <= 0 | mV | met |
+| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 38.45 | 52.9 | 71.15 | <= 120 | ns | met |
 | D6, E5: the fuse code at the trim switches after power-up in either order and after an aborted search, from random flop states | pwrup.code_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | E5: the comparator clock low wherever TRIM_EN is low, also after aborting with it high | pwrup.ck_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
 | D6: what power-up or an abort leaves in OUT, against the same part powered from t = 0 | pwrup.out_shift_mv (6 values) | 0 | 0 | 0 | <= 0.05 | mV | met |
@@ -306,16 +309,26 @@ on commit a63ba87. The trim bench (30 samples) is not part of this run: its rows
 
 The real-number model (model/csa_model.sv) with its parameters from the block
 simulations of the model bench at each corner (extracted leaves), against the
-transistors' settling, worst of codes 0, 16 and 31: `make check` on commit a63ba87.
+transistors' settling, worst of codes 0, 16 and 31, and their recovery from each
+rail: `make check` on commit 2df269c.
 
-| corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | SR (V/us) | settle, model (ns) | settle, transistors (ns) | difference (%) |
+| corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | SR rise (V/us) | SR fall (V/us) | T_SAT low (ns) | T_SAT high (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.988 | 19.02 | 19.18 | 81.1 | 7.208 | 48.29 | 54.2 | 54.12 | 1.092 |
-| ss_hot | 4.989 | 13.92 | 13.94 | 83.21 | 8.908 | 36.8 | 71.8 | 71.53 | 0.86 |
-| ss_cold | 4.989 | 19.55 | 21.64 | 86.79 | 8.647 | 45.66 | 63.4 | 63.09 | 3.033 |
-| ff_cold | 4.987 | 24.83 | 24.49 | 77.13 | 5.777 | 61.45 | 40.25 | 40.18 | 1.243 |
-| ff_hot | 4.987 | 17.5 | 16.28 | 74.24 | 5.949 | 48.56 | 43.9 | 43.53 | 5.561 |
-| ff_wcs_cold | 4.989 | 20.62 | 22.67 | 86.04 | 8.647 | 46.87 | 61.5 | 61.26 | 3.485 |
+| tt | 4.988 | 19.02 | 19.19 | 81.08 | 7.208 | 85.65 | 129 | 12.23 | 16.11 |
+| ss_hot | 4.989 | 13.92 | 13.94 | 83.2 | 8.908 | 77.2 | 102.9 | 11.31 | 19.89 |
+| ss_cold | 4.989 | 19.55 | 21.65 | 86.76 | 8.647 | 80.35 | 120.2 | 11.6 | 18.14 |
+| ff_cold | 4.987 | 24.83 | 24.51 | 77.09 | 5.777 | 93.6 | 156.5 | 12.91 | 12.72 |
+| ff_hot | 4.987 | 17.5 | 16.29 | 74.22 | 5.949 | 86.47 | 127.7 | 10.21 | 15.14 |
+| ff_wcs_cold | 4.989 | 20.62 | 22.69 | 86.02 | 8.647 | 84.29 | 127.7 | 14.89 | 14.83 |
+
+| corner | settle, model (ns) | settle, transistors (ns) | difference (%) | recovery from high, model (ns) | transistors (ns) | recovery from low, model (ns) | transistors (ns) | larger difference (%) | swing excess (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 54.1 | 54.11 | 1.18 | 64.45 | 67.04 | 60.95 | 61.55 | 3.863 | 0 |
+| ss_hot | 71.65 | 71.53 | 1.008 | 84.75 | 84.45 | 78.15 | 76.62 | 2.002 | 0 |
+| ss_cold | 63.35 | 63.09 | 3.104 | 75.4 | 78.75 | 69.25 | 70.32 | 4.256 | 0 |
+| ff_cold | 40.25 | 40.17 | 1.371 | 48.3 | 51.67 | 46.6 | 47.61 | 6.52 | 0 |
+| ff_hot | 43.75 | 43.52 | 4.883 | 55.85 | 51.33 | 49.3 | 45.85 | 8.804 | 0 |
+| ff_wcs_cold | 61.45 | 61.25 | 3.562 | 69.25 | 74.63 | 70.4 | 71.26 | 7.209 | 0 |
 
 <!-- tables: end -->
 
@@ -329,14 +342,14 @@ From the char and supply benches of the run named in the extracted-leaves table 
 
 | corner | noise 100 kHz (nV/rtHz) | noise 1 MHz (nV/rtHz) | noise 10 Hz-10 MHz (uV rms) | PSRR 100 kHz (dB) | PSRR 1 MHz (dB) | CMRR 100 kHz (dB) | CMRR 1 MHz (dB) | input min (mV) | input max (mV) | OUT min (V) | OUT max (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.01 | 16.6 | 53.3 | 83 | 63.44 | 57.87 | 57.82 | -51.25 | 549.7 | 0.1481 | 3.145 |
-| ss_hot | 20.9 | 20.44 | 66.1 | 80.82 | 61.19 | 59.24 | 59.12 | -43.46 | 484.9 | 0.1863 | 2.821 |
-| ss_cold | 15.3 | 14.92 | 48.01 | 84.62 | 65.25 | 58.47 | 58.4 | -54.76 | 493.6 | 0.1305 | 2.865 |
-| ff_cold | 14.2 | 13.8 | 44.16 | 84.89 | 65.09 | 56.84 | 56.8 | -54.53 | 611.5 | 0.1324 | 3.453 |
-| ff_hot | 19.5 | 19.04 | 61.06 | 80.72 | 61.11 | 56.99 | 56.93 | -44.38 | 483.4 | 0.1831 | 2.814 |
-| ff_wcs_cold | 15.1 | 14.76 | 47.48 | 83.5 | 65.08 | 58.88 | 58.81 | -54.96 | 613.5 | 0.1283 | 3.463 |
+| tt | 17.01 | 16.6 | 53.3 | 82.96 | 63.39 | 57.87 | 57.82 | -51.25 | 549.7 | 0.1481 | 3.145 |
+| ss_hot | 20.9 | 20.44 | 66.1 | 80.77 | 61.1 | 59.24 | 59.12 | -43.46 | 484.9 | 0.1863 | 2.821 |
+| ss_cold | 15.3 | 14.92 | 48.01 | 84.58 | 65.19 | 58.47 | 58.4 | -54.76 | 493.5 | 0.1305 | 2.865 |
+| ff_cold | 14.2 | 13.8 | 44.16 | 84.87 | 65.05 | 56.84 | 56.8 | -54.53 | 611.7 | 0.1324 | 3.454 |
+| ff_hot | 19.5 | 19.04 | 61.06 | 80.69 | 61.05 | 56.99 | 56.93 | -44.38 | 483.3 | 0.1831 | 2.813 |
+| ff_wcs_cold | 15.1 | 14.76 | 47.47 | 83.47 | 65.02 | 58.88 | 58.81 | -54.96 | 613.3 | 0.1283 | 3.462 |
 
-Idle VDDL current at tt (supply bench, trim idle, engine's outputs static; the engine's own cells are not in this run): 0.000317 uA.
+Idle VDDL current at tt (supply bench, trim idle, engine's outputs static; the engine's own cells are not in this run): 0.000307 uA.
 
 Noise: input-referred, an estimate from .noise (ngspice has no periodic noise analysis; the comparator is held in reset), the bench's 50 Ohm sources' own noise included.
 
