@@ -88,3 +88,28 @@ model/blocks.sp at 0.3 us (not 1 us). The figures, on the netlists of commit a42
 and overshoot 0.914% (the same before); the model bench at ss_hot SR 36.801 V/us
 (36.8008), settle 71.8 ns model and 71.534 ns transistors, agreement 0.86% (the same
 before).
+
+## Every leaf drawn
+
+Three CI runs on this machine's 8 cores, each `.ci/run` on a clean clone with an empty
+HOME, each `92 passed, 0 failed`:
+
+| commit | what changed before it | ci: wall time | erdel_sense spec / faults (min) |
+|---|---|---|---|
+| 0837e72 | cmp_strongarm, ls_up and ls_dn drawn; benches cmp and sar in csa_leaves; the rails run in the model bench; the OUT-load fault on the model bench | 39 min 21 s | 21.6 / 12.0 |
+| fe42928 | the model's blocks deck runs the rails transient in place of the 1 V slew step (no longer used by the model), the rails deck without dead time; the OUT-load fault on the settle bench; cmp a decision every 100 ns | 31 min 52 s | 21.9 / 4.8 |
+| 2df269c | the OUT-load fault on the loop bench, the shortest whose row catches it; benches listed longest first | 31 min 4 s | 23.0 / 2.4 |
+
+The last two runs' figures are equal (their values.csv files compared line by line;
+the first run's were not compared, and its comparator wiring was redrawn after it). The shortened decks gave
+the same figures before and after at the corners run by hand (the model bench at tt,
+ss_hot and ff_hot: recovery 64.45 / 67.04, 84.75 / 84.45, 55.85 / 51.33 ns model /
+transistors; the cmp bench at tt, ss_cold and ff_hot: -0.38, -0.42, -0.34 mV).
+2df269c's benches ran about 12% slower than fe42928's (the trim bench 72.7 against
+61.6 run-minutes), which is the machine, as in the section above. The run files show
+that signoff starts the benches in the order their rows first name them (settle,
+gain, trim, loop, supply, top, model, logic, flow, slew, pwrup, char), whatever order
+the configuration lists them in; a list schedule of fe42928's measured run times on
+eight slots gives 21.6 minutes for that order (the run took 21.9) against 20.2 for a
+perfect packing, so the order costs little. The 30 minutes aimed at are missed by a minute; the project's
+bound is 60.
