@@ -32,7 +32,9 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
        during the decision of bit 0); rows kick_top, kick_trim
      - met: kick_top 0.175 mV worst (ff_wcs_cold); kick_trim 0.140 mV worst over 30
        samples; limit 0.25 mV (0.116 and 0.081 mV on commit a63ba87, with the comparator
-       and the shifters as schematics; the rise was not traced). Once missed on the
+       and the shifters as schematics; 0.103 mV worst with every leaf as its schematic,
+       `make schematic` on the same code: the rise comes with the drawn trim path, not
+       traced further). Once missed on the
        extracted core (0.271 mV at ff_cold, AVDD bounce; doc/failures.md item 29)
    * - R2
      - Phase margin does not close at ff_cold with the plan's minima

@@ -72,7 +72,8 @@ Every row of the specification and of the project, from the CI run of record:
 `.ci/run` (`make`, then `make check`, which runs `signoff run` whole on
 signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml) on a
 clean clone of commit 2df269c with an empty HOME, 2026-12-26 (later commits change only
-README.md, doc/ and the wording that scripts/records.tcl writes into doc/model_records.md): `92 passed, 0 failed`, exit 0, **31 min 4 s** on this machine's 8
+README.md, doc/ and the doc generators that CI does not run: scripts/records.tcl,
+tables.tcl and crossings.tcl): `92 passed, 0 failed`, exit 0, **31 min 4 s** on this machine's 8
 cores (the run's own `ci: wall time` line; the three signoff runs 30.0 min).
 **All seven leaves are extracted** from their drawn layouts (layout/NAME.tcl; Magic,
 capacitance only) in every bench; the routes between blocks are estimates in the
@@ -113,10 +114,10 @@ doc/datasheet.md, section 5.
 
 The project's own rows (signoff/erdel_sense/common.toml, trim.toml), same run:
 comparator kickback at OUT 0.175 mV worst (ff_wcs_cold; limit 0.25 mV, R1) and 0.140
-mV over the mismatch set (0.116 and 0.081 mV on commit a63ba87, with the comparator
-and the shifters as schematics; the cause of the rise was not traced); input-pair
-headroom 327 mV
-worst (ss_hot; R5); trim transfer at 27 C over the mismatch set: code 0 at -13.23 mV
+mV over the mismatch set (0.116 and 0.081 mV on commit a63ba87 with the comparator
+and the shifters as schematics, and 0.103 mV worst in `make schematic` on the same
+code as this run: the rise comes with the drawn trim path, and was not traced further);
+input-pair headroom 327 mV worst (ss_hot; R5); trim transfer at 27 C over the mismatch set: code 0 at -13.23 mV
 or beyond, code 31 at +12.39 mV or beyond, steps 0.795 to 0.873 mV; the model's own
 settling 71.7 ns worst (ss_hot); the model at the rails (rows model_recovery and
 model_swing): its recovery from each rail (SNSP 0.8 V for 100 ns, -0.1 V for 400 ns,
@@ -175,8 +176,11 @@ signoff/erdel_sense.toml: **SIGNOFF PASS** (every check passed; faults: 3 of 3
 caught). signoff/csa_leaves.toml: **SIGNOFF PASS** (every row of the six leaves met
 with every leaf of each bench drawn; faults 3 of 3). signoff/csa_core.toml: SIGNOFF
 OPEN, only on the six rule rows above, which signoff cannot read from a command that
-measures a GDS. Crossing corners outside CI: doc/crossings.md (`make crossings`, on
-the commit named there).
+measures a GDS. Crossing corners outside CI: doc/crossings.md (`make crossings` on
+commit 8ad4278, whose netlists, benches and configurations are those of 2df269c):
+gain, loop, settle and top at five crossing corners with every leaf drawn, 50 rows,
+none missed (worst: settle 69.2 ns at ff_wcs_hot, phase margin 71.9 deg at
+ss_bcs_hot, fit delay 21.8 ns at fs_hot, kick 0.118 mV at sf_cold).
 
 ### Verification time
 
