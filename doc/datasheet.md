@@ -172,7 +172,7 @@ so the bench's own impedances count.
 | top | the whole circuit: the search at the corner (TRIM_EN from 1.0 to 4.5 us), the word fused through FUSE, three periods of the 1 MHz ramp from 5.5 us (0 -> 20 mV step, 20 -> 80 mV over 400 ns); error against 0.4 V + 5 V_gen(t - d) over t_edge + 120..400 ns, d in 0..30 ns minimising the peak (scripts/rampfit.tcl) | trim_done, ramp_err_pct, fit_delay_ns, kick_mv |
 | model | block simulations give the model's parameters (model/blocks.sp); model and transistors each settle 20 -> 80 mV at codes 0, 16, 31; then each is driven into the high rail (SNSP 0.8 V for 100 ns) and the low rail (-0.1 V for 400 ns), each time back to 50 mV (model/rails.sp, model/rails_tb.sv): recovery = last exit, after the return, from the final value +- 1% of the way from the rail | settle_err_pct, settle_ns_model, recovery_err_pct (the larger of the two rails), swing_excess_mv (how far any state of the model that stage 2 passes on leaves V_OL..V_OH) |
 | pwrup | both supply orders and an aborted search, from random flop states | see section 5 |
-| cmp (csa_leaves) | the comparator alone with bias_dist, the CK copy of ls_up and ls_dn: OUT from a source through 100 Ohm (the closed loop's output impedance at 10 MHz, tt; 4 Ohm at DC) into the fixture's 5 pF, VREF through 50 Ohm, a decision every 100 ns (CK high 50 ns) while OUT - VREF ramps from -6 to +2 mV and back, 0.2 mV a decision; the threshold is midway between the last edge of one decision and the first of the other, divided by 5, the mean of the two ramps | threshold_mv (+-0.02 mV), threshold_up_mv, threshold_dn_mv, hysteresis_mv |
+| cmp (csa_leaves) | the comparator alone with bias_dist, the CK copy of ls_up and ls_dn: OUT from a source through 100 Ohm (the closed loop's output impedance: 106 Ohm at 10 MHz and 4 Ohm at DC, an AC run of a scratch deck at tt, signoff sim on the working tree after commit 9a6bd99 with csa_core, gain_net, stage2 and bias_dist extracted and the trim path's leaves as schematics) into the fixture's 5 pF, VREF through 50 Ohm, a decision every 100 ns (CK high 50 ns) while OUT - VREF ramps from -6 to +2 mV and back, 0.2 mV a decision; the threshold is midway between the last edge of one decision and the first of the other, divided by 5, the mean of the two ramps | threshold_mv (+-0.02 mV), threshold_up_mv, threshold_dn_mv, hysteresis_mv |
 | sar (csa_leaves) | the search deck of the trim bench (benches/search.spice) at every corner with no mismatch, SNSP held at +6.0 mV as a part's offset would be: the absolute offset at the sense input after the search, at the corner's temperature | offset_trimmed_mv, code_applied |
 | netmatch (csa_leaves) | the gain network alone, extracted: 5R over R of each side from an operating point with the pins at their trim levels, and the capacitance at AP and at AN from Im(Y)/w at 1 MHz with every other pin held | ratio_err_pct (the worse side), cap_err_pct |
 | logic | rtl/tb: the engine's self-checking bench around the model, and the Icarus reset test | failures, reset_unknowns |

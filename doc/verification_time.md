@@ -102,7 +102,8 @@ HOME, each `92 passed, 0 failed`:
 
 The last two runs' figures are equal (their values.csv files compared line by line;
 the first run's were not compared, and its comparator wiring was redrawn after it). The shortened decks gave
-the same figures before and after at the corners run by hand (the model bench at tt,
+the same figures before and after at the corners run one at a time (`signoff sim` on
+the working tree before commit fe42928, every leaf extracted; the model bench at tt,
 ss_hot and ff_hot: recovery 64.45 / 67.04, 84.75 / 84.45, 55.85 / 51.33 ns model /
 transistors; the cmp bench at tt, ss_cold and ff_hot: -0.38, -0.42, -0.34 mV).
 2df269c's benches ran about 12% slower than fe42928's (the trim bench 72.7 against
