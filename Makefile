@@ -3,6 +3,8 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias_dist csa_core stage2 gain_net cmp_strongarm ls_up ls_dn
+# the high-side variant's own leaves (schematics; not drawn yet)
+LEAVES += csa_core_hs stage2_hs gain_net_hs
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/trim_engine_cosim.so
 RTL := rtl/trim_engine.sv rtl/trim_engine_cosim.sv
@@ -34,8 +36,10 @@ build/netlist/%.spice: design/xschem/%.sch design/xschem/%.sym scripts/flatten.t
 	tclsh scripts/flatten.tcl build/netlist/hier/$*.spice $@ $*
 .NOTPARALLEL:
 
-# csa_core holds two trim legs (trim_leg.sch, typed out by trim_leg.tcl)
+# csa_core holds two trim legs (trim_leg.sch, typed out by trim_leg.tcl), csa_core_hs
+# two of trim_leg_hs.sch (the same script)
 build/netlist/csa_core.spice: design/xschem/trim_leg.sch design/xschem/trim_leg.sym
+build/netlist/csa_core_hs.spice: design/xschem/trim_leg_hs.sch design/xschem/trim_leg_hs.sym
 
 # drawn leaves: layout/NAME.tcl writes NAME.gds in Magic, no display, each in its own folder
 layout: $(DRAWN:%=build/layout/%.gds)

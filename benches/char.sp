@@ -1,11 +1,10 @@
 erdel-sense char: figures reported beyond the rows (noise, PSRR, CMRR, input range, output swing)
 * noise: an estimate from .noise, with the bench's sources' own noise in it
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
+.include $ROOT/benches/levels.spice
+xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC dut
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 0.05
+Vgen gen cm 0.05
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -39,8 +38,7 @@ echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
 * common-mode rejection: SNSP and SNSN moved together
 alter vavdd ac = 0
-alter vgen ac = 1
-alter vsnsn ac = 1
+alter vcm ac = 1
 ac dec 20 10k 10meg
 let rej = 5/mag(v(out))
 meas ac cmrr_lo find rej at=100k

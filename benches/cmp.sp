@@ -1,5 +1,5 @@
 erdel-sense cmp: the comparator's threshold alone (rows cmp_threshold, cmp_threshold_budget)
-.include $ROOT/design/spice/csa_analog.spice
+.include $ROOT/benches/levels.spice
 xbias IBIAS PB AVDD 0 bias_dist
 xlsck CKL CK CKB VDDL AVDD 0 ls_up
 xcmp  OUT VREF CK DP DN PB AVDD 0 cmp_strongarm
@@ -7,7 +7,7 @@ xlsd  DP DN DEC VDDL 0 ls_dn
 xrt   OUT VREF CK 0 trim_routes
 Cdec DEC 0 10f
 .include $ROOT/benches/fixture.spice
-Vgen gen 0 0
+Vgen gen cm 0
 * the op-amp as a source: its closed-loop output impedance at 10 MHz, the clock's
 * frequency, at tt (106 Ohm; 4 Ohm at DC), into the fixture's 5 pF
 Vout out_src 0 PWL(0 {0.4 - 6m} 0.5u {0.4 - 6m} 4.5u {0.4 + 2m} 8.5u {0.4 - 6m})

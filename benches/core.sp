@@ -1,17 +1,13 @@
 erdel-sense core: trim span of the drawn csa_core (row core_trim_span, E1)
 * inputs shorted at 0 V, T/TB at AVDD levels through 1 kOhm, no comparator
 * offset at the op-amp inputs (OUT - VREF)/6; a higher code lowers OUT
-.include $ROOT/build/netlist/bias_dist.spice
-.include $ROOT/build/netlist/stage2.spice
-.include $ROOT/build/netlist/gain_net.spice
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
+.include $ROOT/benches/levels.spice
 xbias IBIAS PB AVDD 0 bias_dist
-xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
-xamp  AP AN OUT PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 csa_amp
+xnet  SNSP SNSN VREF OUT AP AN 0 dut_net
+xamp  AP AN OUT PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 dut_amp
 xrt   AP AN OUT 0 csa_routes
 .include $ROOT/benches/fixture.spice
-Vgen gen 0 0
+Vgen gen cm 0
 * code pins at AVDD levels: T[k] = c[k], TB[k] = not c[k]
 .param code = 16
 Vt4 t4s 0 {vdd*floor(code/16)}

@@ -7,8 +7,11 @@ Vibs  ibias_sup 0 {vdd}
 Iibias ibias_sup IBIAS 10u
 Ribias ibias_sup IBIAS 10Meg
 Rsnsp gen SNSP 50
+* the sense inputs ride on the common mode V_CM (vcm, from the configuration's
+* ground_side.spice or high_side.spice); Vcm is the common-mode drive of char.sp
+Vcm cm 0 {vcm}
 Rsnsn SNSN snsn_ret 1
-Vsnsn snsn_ret 0 0    ; common-mode drive of benches/char.sp
+Vsnsn snsn_ret cm 0
 Vvref vref_src 0 0.4
 Rvref vref_src VREF 50
 Cload OUT 0 5p

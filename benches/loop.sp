@@ -1,10 +1,9 @@
 erdel-sense loop: phase margin of the gain-of-5 loop (row phase_margin, R2, R6)
 * loop broken at OUT; Tian: T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2))
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
+.include $ROOT/benches/levels.spice
 xbias IBIAS PB AVDD 0 bias_dist
-xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
-xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 csa_amp
+xnet  SNSP SNSN VREF OUT AP AN 0 dut_net
+xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 dut_amp
 xrt   AP AN OUT 0 csa_routes
 xls4  C4 T4 TB4 VDDL AVDD 0 ls_up
 xls3  C3 T3 TB3 VDDL AVDD 0 ls_up
@@ -18,7 +17,7 @@ Vi oa OUT 0 AC 1
 Ii 0 oa 0 AC 0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 0.05
+Vgen gen cm 0.05
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -1,10 +1,9 @@
 erdel-sense offset split: untrimmed offset and comparator threshold of one mismatch draw
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
+.include $ROOT/benches/levels.spice
+xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC dut
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 0
+Vgen gen cm 0
 * comparator alone, in reset, inputs driven: its threshold against VREF
 xbc ibc pbc AVDD 0 bias_dist
 Ibc avdd_src ibc 10u

@@ -2,10 +2,9 @@ erdel-sense pwrup: power-up in both supply orders, and a search aborted with TCL
 * run by benches/pwrup.tcl, which puts the header and cells first and sets $CASE, $LIB
 * cases: 1 AVDD first, 2 VDDL first, 3 aborted search with TCLK stopped, 4 reference
 * no .ic on the level shifters: every case but 4 starts with AVDD at 0 V
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
+.include $ROOT/benches/levels.spice
 .include $ROOT/design/spice/trim_engine_x.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
+xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC dut
 xeng TCLK RST_N TRIM_EN F4 F3 F2 F1 F0 DEC C4 C3 C2 C1 C0 CKL W4 W3 W2 W1 W0 DONE VDDL 0 trim_engine_x
 .model trim_engine_cosim_model d_cosim(simulation="$LIB" delay=0.3n)
 
@@ -30,11 +29,12 @@ Vibs  ibias_sup 0 {vdd}
 Iibias ibias_sup IBIAS 10u
 Ribias ibias_sup IBIAS 10Meg
 Rsnsp gen SNSP 50
-Rsnsn SNSN 0 1
+Vcm cm 0 {vcm}
+Rsnsn SNSN cm 1
 Vvref vref_src 0 0.4
 Rvref vref_src VREF 50
 Cload OUT 0 5p
-Vgen gen 0 0.05
+Vgen gen cm 0.05
 
 * the tester: TCLK 18 pulses in (c) (5 before TRIM_EN, 13 of the search), none else
 Vtclk tclk_src 0 PULSE(0 {vddl} {t_clk - 1n} 2n 2n 48n 100n 18)
@@ -70,9 +70,9 @@ Rf0 f0_src F0 1k
 .options rshunt=1e12
 .control
 set num_threads=1
-save v(out) v(gen) v(avdd) v(vddl) i(vavdd) i(vvddl) v(trim_en) v(tclk) v(rst_n) v(ckl) v(xdut.ck)
-+ v(c4) v(c3) v(c2) v(c1) v(c0) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
-+ v(xdut.tb4) v(xdut.tb3) v(xdut.tb2) v(xdut.tb1) v(xdut.tb0)
+save v(out) v(gen) v(cm) v(avdd) v(vddl) i(vavdd) i(vvddl) v(trim_en) v(tclk) v(rst_n) v(ckl) v(xdut.xm.ck)
++ v(c4) v(c3) v(c2) v(c1) v(c0) v(xdut.xm.t4) v(xdut.xm.t3) v(xdut.xm.t2) v(xdut.xm.t1) v(xdut.xm.t0)
++ v(xdut.xm.tb4) v(xdut.xm.tb3) v(xdut.xm.tb2) v(xdut.xm.tb1) v(xdut.xm.tb0)
 * steps up to 5 ns: with 10 ns, (c) stopped at tt on 'timestep too small' as the
 * comparator's SR latch resolved during the ramp (AVDD 0.9 V)
 tran 1n $&t_end_c 0 5n
@@ -112,8 +112,8 @@ foreach name $rd_names
     let vt = 1e9
     let vtb = 1e9
     let vc = 1e9
-    meas tran vt find v(xdut.t$b) at=$&t_rd
-    meas tran vtb find v(xdut.tb$b) at=$&t_rd
+    meas tran vt find v(xdut.xm.t$b) at=$&t_rd
+    meas tran vtb find v(xdut.xm.tb$b) at=$&t_rd
     meas tran vc find v(c$b) at=$&t_rd
     let found = (vt lt 1e8) & (vtb lt 1e8) & (vc lt 1e8)
     let bit = vt gt half_a
@@ -130,7 +130,7 @@ foreach name $rd_names
   end
   echo "$name = $&code"
   let vck = 1e9
-  meas tran vck find v(xdut.ck) at=$&t_rd
+  meas tran vck find v(xdut.xm.ck) at=$&t_rd
   let ck = (vck gt 0.9*vdd_c) - ((vck ge 0.1*vdd_c) & (vck le 0.9*vdd_c))
   if vck gt 1e8
     let ck = -1
@@ -149,7 +149,9 @@ let ivddl = 1e9
 let iavdd_pre = 1e9
 let ivddl_pre = 1e9
 meas tran vout avg v(out) from=$&t_out to=$&t_out2
-meas tran vgen avg v(gen) from=$&t_out to=$&t_out2
+* the stimulus above the sense inputs' common mode
+let vsense = v(gen) - v(cm)
+meas tran vgen avg vsense from=$&t_out to=$&t_out2
 let out_err_mv = ((vout - 0.4)/5 - vgen)*1000 + (code_f - 16)*0.8
 echo "out_err_mv = $&out_err_mv"
 * supply currents at that time, and before the second supply comes in (a), (b)

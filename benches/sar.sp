@@ -3,7 +3,7 @@ erdel-sense sar: the search at the corner, +6.0 mV held at the sense input (rows
 * dead or late shifter leaves the code at 0, 16 or 31 and several mV
 .include $ROOT/benches/search.spice
 .model trim_engine_cosim_model d_cosim(simulation="$ROOT/build/cosim/trim_engine_cosim.so" delay=0.3n)
-Vgen gen 0 6m
+Vgen gen cm 6m
 .control
 set num_threads=1
 save v(out) v(vref) v(done) v(c4) v(c3) v(c2) v(c1) v(c0)

@@ -1,12 +1,11 @@
 erdel-sense settle: 1% settling of OUT after a 20 -> 80 mV sense step (row settle_1pct)
 * the upper band is crossed only on overshoot, the lower only on undershoot:
 * those measures may fail (may_fail) and count as no exit
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
+.include $ROOT/benches/levels.spice
+xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC dut
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 PWL(0 0.02 0.5u 0.02 0.502u 0.08 1.5u 0.08 1.502u 0.02)
+Vgen gen cm PWL(0 0.02 0.5u 0.02 0.502u 0.08 1.5u 0.08 1.502u 0.02)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

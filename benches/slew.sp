@@ -1,10 +1,9 @@
 erdel-sense slew: output slew rate, 0 -> 200 mV sense step (stretch row slew)
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
+.include $ROOT/benches/levels.spice
+xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC dut
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 PWL(0 0 0.5u 0 0.502u 0.2 1.5u 0.2 1.502u 0)
+Vgen gen cm PWL(0 0 0.5u 0 0.502u 0.2 1.5u 0.2 1.502u 0)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -1,14 +1,13 @@
 erdel-sense supply: analog supply current with the trim idle (row supply_current)
 * a transient: a failed operating point would start the latches undefined
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
+.include $ROOT/benches/levels.spice
+xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC dut
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 0.05
+Vgen gen cm 0.05
 * a defined start for the comparator's SR latch (a symmetric latch held by its
 * inputs stays balanced in a noiseless run, drawing crossbar current)
-.ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
+.ic v(xdut.xm.xcmp.q)=0 v(xdut.xm.xcmp.qb)={vdd}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

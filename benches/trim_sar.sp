@@ -2,7 +2,7 @@ erdel-sense trim, search: the production trim at 27 C on one mismatch sample
 * run by benches/trim.tcl, which puts the header (corner, seed) and the cells first
 .include $ROOT/benches/search.spice
 .model trim_engine_cosim_model d_cosim(simulation="$ROOT/build/cosim/trim_engine_cosim.so" delay=0.3n)
-Vgen gen 0 0
+Vgen gen cm 0
 .control
 set num_threads=1
 save v(out) v(vref) v(done) v(ckl) v(c4) v(c3) v(c2) v(c1) v(c0)

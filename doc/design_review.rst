@@ -5,7 +5,8 @@ Each finding of the design reviews, the test or run that covers it, and its stat
 now: the plan's review (R1-R8), the second review's cases (S1-S3), the review of the
 first circuit (D1-D7), the review of the changed plan (E1-E5), the review of the
 plan for the drawn leaves, verification time and the high-side variant (F1-F5), and
-what the work that drew the trim path's leaves found (L1-L3). Unless a row says
+what the work that drew the trim path's leaves found (L1-L3), and what the
+high-side variant's first circuit found (H1-H2). Unless a row says
 otherwise, every figure in the state column comes from the CI run of record named in
 the README (`.ci/run` on a clean clone, which runs `signoff run` whole on
 signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml), with
@@ -183,15 +184,22 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
      - The high-side variant's network would draw 97 uA at V_CM = 3.3 V with R = 5
        kOhm: the VREF pin lifts 4.8 mV, the sources' 49 Ohm difference drifts, the
        ratio error scales with V_CM - VREF
-     - gain_net_hs with R of about 40 kOhm and its own Cf; the variant's trim bench at
-       V_CM = AVDD, crossings at 2.0 V and AVDD - 0.3 V
-     - open: the variant is not built (signoff/pending, key erdel_sense_hs)
+     - gain_net_hs with R = 39 kOhm (12 uA a pin at 3.3 V) and its own Cf; the
+       variant's trim bench at V_CM = AVDD (signoff/erdel_sense_hs.toml); the budget
+       lines in the datasheet's section 8; crossings at V_CM = 2.0 V and AVDD - 0.3 V
+       (`make crossings`, doc/crossings.md)
+     - partly met: offset_trimmed_27 and _cold met, offset_trimmed_hot missed (H2,
+       signoff/pending); the budget lines and the crossings in the datasheet's
+       section 8 and doc/crossings.md
    * - F2
      - With a PMOS mirror and a PMOS second stage, moving units to leg B would raise
        OUT: the reused engine would run parts to the wrong end of the code
-     - a higher code adds units on the diode side; the variant's first schematic run
-       prints offset(0) above offset(31)
-     - open: the variant is not built (signoff/pending, key erdel_sense_hs)
+     - a higher code adds units on the diode side (leg A's PMOS switches on T[k], leg
+       B's on TB[k]); the variant's first schematic run prints offset(0) above
+       offset(31); the trim bench's span rows and the search's trimmed offsets
+     - met: the first trim run (doc/failures.md item 47, no mismatch) read +15.1 mV at
+       code 0 and -2.6 mV at code 31; the search trims every one of the 30 samples to
+       within 0.71 mV at 27 C (attempt 3 of item 49)
    * - F3
      - Four of the six leaf rows could not fail on a bad drawing: DONE rises whatever
        DEC says; DC gain and supply current do not see interleaving, Cf placement or
@@ -265,3 +273,19 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
      - met: the recovery within 2.0 to 8.8% of the transistors' (ff_hot worst; limit
        10%), no state past V_OL..V_OH at any corner, the settling agreement 1.0 to 4.9%
        (doc/failures.md item 43)
+   * - H1
+     - The variant's 39 kOhm network (F1) puts a closed-loop pole at 5R Cf = R C_in:
+       with the ground side's sizes the step settled in 121.6 ns at tt, and OUT's
+       step moved a bias shared by the tail and stage 2's current source
+     - rppd units 1u x 150u, the pair's gate held to 0.20 pF (90u/1u), Cf 8u x 8u,
+       stage 2 with its own NMOS bias; row settle_1pct of signoff/erdel_sense_hs.toml
+       at every corner (doc/failures.md item 46)
+     - see the README's high-side table for the worst figure
+   * - H2
+     - The variant's trimmed offset at 125 C keeps -a times each part's untrimmed
+       offset (a = +0.27, the pair's 1/gm rising with temperature), and its untrimmed
+       spread (sigma about 2 mV) is four times the ground side's
+     - trim bench, 30 samples, row offset_trimmed_hot; three attempts (doc/failures.md
+       item 49)
+     - open: 1.87 mV worst, 1 of 30 over 1.5 mV, on the schematic (signoff/pending,
+       erdel_sense_hs:spec:offset_trimmed_hot)

@@ -1,10 +1,9 @@
 erdel-sense model blocks: the real-number model's parameters at one corner
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
 * amplifier, loop broken at OUT (probe Vi, Ii as in benches/loop.sp)
+.include $ROOT/benches/levels.spice
 xbias IBIAS PB AVDD 0 bias_dist
-xnet  SNSP SNSN VREF OUT AP AN 0 gain_net
-xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 csa_amp
+xnet  SNSP SNSN VREF OUT AP AN 0 dut_net
+xamp  AP AN oa PB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 AVDD 0 dut_amp
 xrt   AP AN OUT 0 csa_routes
 xls4  C4 T4 TB4 VDDL AVDD 0 ls_up
 xls3  C3 T3 TB3 VDDL AVDD 0 ls_up
@@ -20,10 +19,10 @@ Ii 0 oa 0 AC 0
 .include $ROOT/benches/code_pins.spice
 * 50 mV for the operating point; then OUT held at each rail for 400 ns (SNSP 0.8 V,
 * -0.1 V, the ends of the DC sweep) and let go
-Vgen gen 0 PWL(0 0.05 0.3u 0.05 0.302u 0.8 0.7u 0.8 0.702u 0.05 1.3u 0.05 1.302u -0.1
+Vgen gen cm PWL(0 0.05 0.3u 0.05 0.302u 0.8 0.7u 0.8 0.702u 0.05 1.3u 0.05 1.302u -0.1
 + 1.7u -0.1 1.702u 0.05)
 * feedback network alone: AN held at 0 V, OUT driven
-xnetf 0 0 0 outf apf anf 0 gain_net
+xnetf 0 0 0 outf apf anf 0 dut_net
 Vanf anf 0 0
 Voutf outf 0 0 AC 1
 .options method=gear reltol=1e-4
@@ -42,8 +41,8 @@ echo "voh_v = $&voh"
 * OUT1 where OUT leaves each rail (20 mV inside it), for the recovery below
 let ve_l = vol + 0.02
 let ve_h = voh - 0.02
-meas dc o1_el find v(xamp.out1) when v(out)=$&ve_l
-meas dc o1_eh find v(xamp.out1) when v(out)=$&ve_h
+meas dc o1_el find v(xamp.xm.out1) when v(out)=$&ve_l
+meas dc o1_eh find v(xamp.xm.out1) when v(out)=$&ve_h
 * kept as strings: the dc plot's vectors are gone once the tran plot is current
 set o1_el = "$&o1_el"
 set o1_eh = "$&o1_eh"
@@ -111,8 +110,8 @@ echo "sr_fall_vus = $&sr_fall"
 let vid = v(ap) - v(an)
 meas tran tx_h when vid=0 cross=1 from=0.7u
 meas tran tx_l when vid=0 cross=1 from=1.7u
-meas tran tr_h when v(xamp.out1)=$o1_eh cross=1 from=0.702u
-meas tran tr_l when v(xamp.out1)=$o1_el cross=1 from=1.702u
+meas tran tr_h when v(xamp.xm.out1)=$o1_eh cross=1 from=0.702u
+meas tran tr_l when v(xamp.xm.out1)=$o1_el cross=1 from=1.702u
 let t_sat_h = (tr_h - tx_h)*1e9
 let t_sat_l = (tr_l - tx_l)*1e9
 echo "t_sat_h_ns = $&t_sat_h"

@@ -3,12 +3,11 @@ erdel-sense model rails: OUT driven into each rail and out again, on the transis
 * voltage while the switch is off (SNSP -0.1 V for 400 ns: OUT below V_OL), each
 * back to 50 mV; recovery = last exit, after the return, from the final value +- 1%
 * of the way from the rail (as the settling row's band is 1% of its step)
-.include $ROOT/design/spice/csa_amp.spice
-.include $ROOT/design/spice/csa_analog.spice
-xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC csa_analog
+.include $ROOT/benches/levels.spice
+xdut AVDD 0 VDDL IBIAS SNSP SNSN VREF OUT C4 C3 C2 C1 C0 CKL DEC dut
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_pins.spice
-Vgen gen 0 PWL(0 0.05 0.3u 0.05 0.302u 0.8 0.4u 0.8 0.402u 0.05 0.9u 0.05 0.902u -0.1
+Vgen gen cm PWL(0 0.05 0.3u 0.05 0.302u 0.8 0.4u 0.8 0.402u 0.05 0.9u 0.05 0.902u -0.1
 + 1.3u -0.1 1.302u 0.05 1.8u 0.05)
 .options method=gear reltol=1e-4
 .control

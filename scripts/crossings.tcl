@@ -1,68 +1,97 @@
-# crossings.tcl: the crossing corners (crossings/crossings.toml) outside CI.
-# Runs each block's shortest bench once at every crossing corner with
-# `signoff sim`, and writes doc/crossings.md from what signoff printed, every
-# row met or missed and every run that failed.
+# crossings.tcl: the crossing corners and common modes outside CI. Runs each
+# block's shortest benches once at every crossing corner with `signoff sim`, for
+# the ground-side macro and for the high-side variant, the variant's benches also at
+# two more common modes, and its vcm bench over the mismatch set; writes
+# doc/crossings.md from what signoff printed, every row met or missed and every run
+# that failed.
 #   tclsh scripts/crossings.tcl [OUT.md]
-# Each run has its own folder (build/crossings/BENCH.CORNER); the corners of one
-# bench run one after another, different benches side by side.
+# Each run has its own folder (build/crossings/PART.BENCH.CORNER); the corners of
+# one bench run one after another, different benches side by side.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set out [expr {$argc ? [lindex $argv 0] : "doc/crossings.md"}]
-set config crossings/crossings.toml
-set corners {ss_bcs_hot ss_bcs_cold ff_wcs_hot sf_cold fs_hot}
-# block -> its shortest benches
+set crossing {ss_bcs_hot ss_bcs_cold ff_wcs_hot sf_cold fs_hot}
+set locked {tt ss_hot ss_cold ff_cold ff_hot ff_wcs_cold}
+# part: its configuration, corners ("" for a mismatch bench, which signoff runs at
+# tt over the samples its rows name) and benches
+set parts [list \
+    ground   crossings/crossings.toml      $crossing {gain loop settle top} \
+    hs       crossings/hs.toml             $crossing {gain loop settle top} \
+    hs_2v0   crossings/hs_vcm_2v0.toml     $locked   {gain loop settle} \
+    hs_0v3   crossings/hs_vcm_avdd_0v3.toml $locked  {gain loop settle} \
+    hs_vcm   crossings/hs.toml             {""}      {vcm}]
+set about {
+    ground "the ground-side macro (crossings/crossings.toml: signoff/erdel_sense.toml and the five crossing corners)"
+    hs     "the high-side variant at V_CM = AVDD (crossings/hs.toml: signoff/erdel_sense_hs.toml and the five crossing corners)"
+    hs_2v0 "the high-side variant at V_CM = 2.0 V, the six corners of its sign-off (crossings/hs_vcm_2v0.toml)"
+    hs_0v3 "the high-side variant at V_CM = AVDD - 0.3 V, the six corners of its sign-off (crossings/hs_vcm_avdd_0v3.toml)"
+    hs_vcm "the high-side variant trimmed at V_CM = AVDD, its offset at 27 C at V_CM = 2.0 V and AVDD - 0.3 V, 30 mismatch samples at tt (crossings/hs.toml, bench vcm)"
+}
 set benches {
-    gain   "amplifier (csa_core, stage2, gain_net, bias_dist): DC gain, pair headroom"
+    gain   "amplifier (core, stage 2, gain network, bias): DC gain, pair headroom"
     loop   "amplifier: phase margin, crossover"
     settle "amplifier: 1% settling, overshoot"
     top    "whole circuit: comparator, level shifters and engine trim at the corner, then the ramp"
+    vcm    "the search at V_CM = AVDD, then the trimmed code's offset at the other common modes"
 }
 
 # the tree the runs see, before anything is written
 set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] eq "" ? "" : " (with uncommitted changes)"}]
+file delete -force build/crossings
 file mkdir build/crossings
-# one shell job per bench: its corners in turn, each run's output in its own log
+# one shell job per part and bench: its corners in turn, each run's output in its
+# own log; a mismatch bench runs its samples four at a time
 set jobs {}
-foreach {b -} $benches {
-    set script ""
-    foreach c $corners {
-        append script "signoff sim $config $b --corner $c --out build/crossings/$b.$c > build/crossings/$b.$c.log 2>&1;"
-        append script " echo \$? > build/crossings/$b.$c.rc;"
+foreach {p config corners bl} $parts {
+    foreach b $bl {
+        set script ""
+        foreach c $corners {
+            set tag [expr {$c eq "" ? "$p.$b.tt" : "$p.$b.$c"}]
+            set opt [expr {$c eq "" ? "-j 4" : "--corner $c"}]
+            append script "signoff sim $config $b $opt --out build/crossings/$tag > build/crossings/$tag.log 2>&1;"
+            append script " echo \$? > build/crossings/$tag.rc;"
+        }
+        lappend jobs [open "|sh -c [list $script]" r]
     }
-    lappend jobs [open "|sh -c [list $script]" r]
 }
 foreach j $jobs { catch {close $j} }
 
 set rows {}
 set fails {}
-foreach {b what} $benches {
-    foreach c $corners {
-        set log build/crossings/$b.$c.log
-        set rc 1
-        catch { set fh [open build/crossings/$b.$c.rc]; set rc [string trim [read $fh]]; close $fh }
-        set text ""
-        catch { set fh [open $log]; set text [read $fh]; close $fh }
-        set n 0
-        foreach line [split $text \n] {
-            # "met: ..." on extracted netlists, "met on the schematic: ..." otherwise
-            if {[regexp {^row (\S+), (met|missed)(?: on the ([^:]+))?: (\S+) (.*) at (\S+)$} $line - row state src fig rest corner]} {
-                regsub {\s*\(.*\)$} $rest {} unit
-                regexp {\((.*)\)} $rest - bound
-                lappend rows [list $b $c $row $state $fig $unit $bound $src]
-                incr n
+foreach {p config corners bl} $parts {
+    foreach b $bl {
+        foreach c $corners {
+            set tag [expr {$c eq "" ? "$p.$b.tt" : "$p.$b.$c"}]
+            set log build/crossings/$tag.log
+            set rc 1
+            catch { set fh [open build/crossings/$tag.rc]; set rc [string trim [read $fh]]; close $fh }
+            set text ""
+            catch { set fh [open $log]; set text [read $fh]; close $fh }
+            set n 0
+            foreach line [split $text \n] {
+                # "met: ..." on extracted netlists, "met on the schematic: ..." otherwise;
+                # a stretch row with no limit is "measured"
+                if {[regexp {^row (\S+), (met|missed|measured)(?: on the ([^:]+))?: (\S+) (.*?) at (tt sample \d+|\S+)(; (.*))?$} $line - row state src fig rest corner - spread]} {
+                    regsub {\s*\(.*\)$} $rest {} unit
+                    set bound ""
+                    regexp {\((.*)\)} $rest - bound
+                    if {$c eq ""} { set cn "tt, 30 samples (worst: $corner; $spread)" } else { set cn $c }
+                    lappend rows [list $p $b $cn $row $state $fig $unit $bound]
+                    incr n
+                }
             }
-        }
-        if {$rc != 0 || $n == 0} {
-            set last [lindex [split [string trim $text] \n] end]
-            lappend fails [list $b $c $rc $last]
+            if {$rc != 0 || $n == 0} {
+                set last [lindex [split [string trim $text] \n] end]
+                lappend fails [list $p $b [expr {$c eq "" ? "tt" : $c}] $rc $last]
+            }
         }
     }
 }
 
 set fh [open $out w]
-puts $fh "# erdel-sense: crossing corners"
+puts $fh "# erdel-sense: crossing corners and common modes"
 puts $fh ""
 puts $fh "Generated by scripts/crossings.tcl (`make crossings`); do not edit. Written"
 # the cells that signoff names as simulated without a layout ("Schematic of ...")
@@ -74,18 +103,25 @@ foreach f [glob -nocomplain build/crossings/*.log] {
     }
 }
 set plain [lsort -unique $plain]
-puts $fh "[clock format [clock seconds] -format {%Y-%m-%d} -gmt 1] from `signoff sim crossings/crossings.toml BENCH --corner C`, one run"
-puts $fh "a bench and corner, on commit $commit$dirty and the netlists that `make` built,"
-puts $fh "the routes between blocks estimated in the levels above. The cells with a layout"
-puts $fh "are simulated **extracted**; signoff's own lines say \"on the schematic\" for a row"
-puts $fh "whose deck also holds a cell with none: [expr {[llength $plain] ? [join $plain {, }] : {none here}}]. Not part of CI."
+puts $fh "[clock format [clock seconds] -format {%Y-%m-%d} -gmt 1] from `signoff sim CONFIG BENCH --corner C`, one run"
+puts $fh "a bench and corner (the vcm bench: one run a mismatch sample), on commit $commit$dirty"
+puts $fh "and the netlists that `make` built, the routes between blocks estimated in the levels"
+puts $fh "above. The cells with a layout are simulated **extracted**; signoff's own lines say"
+puts $fh "\"on the schematic\" for a row whose deck also holds a cell with none:"
+puts $fh "[expr {[llength $plain] ? [join $plain {, }] : {none here}}]. Not part of CI."
 puts $fh ""
-puts $fh "Corners (crossings/crossings.toml): ss_bcs_hot and ss_bcs_cold (ss devices, bcs"
-puts $fh "resistors and capacitors, 3.0 V), ff_wcs_hot (ff, wcs, 3.0 V), sf_cold (slow NMOS,"
-puts $fh "fast PMOS, 3.0 V, -40 C, VDDL 1.08 V) and fs_hot (fast NMOS, slow PMOS, 3.0 V,"
-puts $fh "125 C); typical passives where none is named. The sixth crossing, ff_wcs_cold (ff,"
-puts $fh "wcs, 3.6 V, -40 C), failed the loop bench once (doc/failures.md item 30) and is"
-puts $fh "now a corner of signoff/erdel_sense.toml, judged in CI."
+puts $fh "Crossing corners (crossings/crossings.toml, crossings/hs.toml): ss_bcs_hot and"
+puts $fh "ss_bcs_cold (ss devices, bcs resistors and capacitors, 3.0 V), ff_wcs_hot (ff, wcs,"
+puts $fh "3.0 V), sf_cold (slow NMOS, fast PMOS, 3.0 V, -40 C, VDDL 1.08 V) and fs_hot (fast"
+puts $fh "NMOS, slow PMOS, 3.0 V, 125 C); typical passives where none is named. The sixth"
+puts $fh "crossing, ff_wcs_cold (ff, wcs, 3.6 V, -40 C), failed the loop bench once"
+puts $fh "(doc/failures.md item 30) and is a corner of both sign-off configurations, judged"
+puts $fh "in CI. The high-side variant's common modes other than AVDD run at the six corners"
+puts $fh "of its sign-off; its trim stays at V_CM = AVDD, as the tester trims."
+puts $fh ""
+puts $fh "| part | what it is |"
+puts $fh "|---|---|"
+foreach {p -} $about { puts $fh "| $p | [dict get $about $p] |" }
 puts $fh ""
 puts $fh "| bench | what it covers |"
 puts $fh "|---|---|"
@@ -93,25 +129,26 @@ foreach {b what} $benches { puts $fh "| $b | $what |" }
 puts $fh ""
 puts $fh "## Rows"
 puts $fh ""
-puts $fh "| bench | corner | row | state | figure | limit |"
-puts $fh "|---|---|---|---|---|---|"
+puts $fh "| part | bench | corner | row | state | figure | limit |"
+puts $fh "|---|---|---|---|---|---|---|"
 foreach r $rows {
-    lassign $r b c row state fig unit bound src
-    puts $fh "| $b | $c | $row | [expr {$state eq "met" ? "met" : "**missed**"}] | $fig $unit | $bound |"
+    lassign $r p b c row state fig unit bound
+    set st [expr {$state eq "missed" ? "**missed**" : $state}]
+    puts $fh "| $p | $b | $c | $row | $st | $fig $unit | $bound |"
 }
 puts $fh ""
 puts $fh "## Runs that failed or printed no row"
 puts $fh ""
 if {[llength $fails]} {
-    puts $fh "| bench | corner | exit | last line |"
-    puts $fh "|---|---|---|---|"
+    puts $fh "| part | bench | corner | exit | last line |"
+    puts $fh "|---|---|---|---|---|"
     foreach f $fails {
-        lassign $f b c rc last
-        puts $fh "| $b | $c | $rc | [string map {| /} $last] |"
+        lassign $f p b c rc last
+        puts $fh "| $p | $b | $c | $rc | [string map {| /} $last] |"
     }
 } else {
     puts $fh "None."
 }
 close $fh
-set missed [llength [lsearch -all -index 3 $rows missed]]
+set missed [llength [lsearch -all -index 4 $rows missed]]
 puts "crossings: [llength $rows] rows, $missed missed, [llength $fails] runs failed; written to $out"

@@ -27,6 +27,9 @@ proc make_deck {src temp {map {}} {name ""}} {
     set fh [open $out w]
     puts $fh [lindex $lines 0]
     puts $fh $header
+    # the cells first: the decks' benches/levels.spice defines every leaf of both
+    # macros from its xschem netlist, and ngspice keeps the first definition of a
+    # subcircuit ("redefinition of .subckt NAME, ignored"), so the listed cells win
     puts $fh ".include $::env(SIGNOFF_NETLIST)"
     puts $fh [join [lrange $lines 1 end] \n]
     close $fh

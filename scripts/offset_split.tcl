@@ -4,7 +4,10 @@
 # device); written as
 #   tclsh scripts/offset_split.tcl OUT_MD
 # Runs outside sign-off, with its own tt header in the form signoff writes for a
-# sample (the kit's *_mismatch sections, .option seed=N).
+# sample (the kit's *_mismatch sections, .option seed=N). SIDE picks the macro:
+# ground (default, benches/ground_side.spice) or high (the high-side variant,
+# benches/high_side.spice, sense inputs at V_CM = AVDD).
+#   tclsh scripts/offset_split.tcl OUT_MD ?SEEDS? ?SIDE?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set md [lindex $argv 0]
@@ -14,27 +17,51 @@ set work [file join $root build offset_split]
 file delete -force $work
 file mkdir $work
 set seeds [expr {[llength $argv] > 1 ? [lindex $argv 1] : 100}]
+set side [expr {[llength $argv] > 2 ? [lindex $argv 2] : "ground"}]
+if {$side ni {ground high}} { puts stderr "offset_split: SIDE is ground or high"; exit 2 }
 
 # groups: cell and device names (regexp) whose mismatch stays on
-set groups {
-    all       {.* .*}
-    pair      {csa_core {^XMP[AB]$}}
-    mirror    {csa_core {^XMN[AB]$}}
-    degen     {csa_core {^Xxleg}}
-    network   {gain_net .*}
-    bias      {{bias_dist|stage2} .* csa_core {^XMT$}}
-    comp      {cmp_strongarm .*}
+if {$side eq "ground"} {
+    set groups {
+        all       {.* .*}
+        pair      {csa_core {^XMP[AB]$}}
+        mirror    {csa_core {^XMN[AB]$}}
+        degen     {csa_core {^Xxleg}}
+        network   {gain_net .*}
+        bias      {{bias_dist|stage2} .* csa_core {^XMT$}}
+        comp      {cmp_strongarm .*}
+    }
+    set about {
+        all     "every device"
+        pair    "input pair (csa_core XMPA, XMPB)"
+        mirror  "mirror load (csa_core XMNA, XMNB)"
+        degen   "degeneration, trim segments and switches (csa_core trim legs)"
+        network "gain network (gain_net)"
+        bias    "tail, bias and second stage (XMT, bias_dist, stage2)"
+        comp    "comparator (cmp_strongarm)"
+    }
+    set cells {bias_dist csa_core stage2 gain_net cmp_strongarm ls_up ls_dn}
+} else {
+    set groups {
+        all       {.* .*}
+        pair      {csa_core_hs {^XMN[AB]$}}
+        mirror    {csa_core_hs {^XMP[AB]$}}
+        degen     {csa_core_hs {^Xxleg}}
+        network   {gain_net_hs .*}
+        bias      {{bias_dist|stage2_hs} .* csa_core_hs {^X(MT|MBP|MBN)$}}
+        comp      {cmp_strongarm .*}
+    }
+    set about {
+        all     "every device"
+        pair    "input pair (csa_core_hs XMNA, XMNB)"
+        mirror  "mirror load (csa_core_hs XMPA, XMPB)"
+        degen   "degeneration, trim segments and switches (csa_core_hs trim legs)"
+        network "gain network (gain_net_hs)"
+        bias    "tail, bias and second stage (XMT and its bias, bias_dist, stage2_hs)"
+        comp    "comparator (cmp_strongarm)"
+    }
+    set cells {bias_dist csa_core_hs stage2_hs gain_net_hs cmp_strongarm ls_up ls_dn}
 }
-set about {
-    all     "every device"
-    pair    "input pair (csa_core XMPA, XMPB)"
-    mirror  "mirror load (csa_core XMNA, XMNB)"
-    degen   "degeneration, trim segments and switches (csa_core trim legs)"
-    network "gain network (gain_net)"
-    bias    "tail, bias and second stage (XMT, bias_dist, stage2)"
-    comp    "comparator (cmp_strongarm)"
-}
-set cells {bias_dist csa_core stage2 gain_net cmp_strongarm ls_up ls_dn}
 set kinds {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos rsil rppd rhigh cap_cmim}
 
 # the cells with mm_ok = 0 on every device outside the group
@@ -78,6 +105,7 @@ dict for {g -} $groups {
             puts $fh ".lib $pdk/libs.tech/ngspice/models/$lib.lib $sec"
         }
         puts $fh ".option seed=$s\n.temp 27\n.param vdd=3.3\n.param vddl=1.2"
+        puts $fh ".include [file join $root benches ${side}_side.spice]"
         puts $fh ".include [file join $work cells_$g.spice]"
         puts $fh $rest
         close $fh
@@ -112,10 +140,10 @@ if {[exec git -C $root status --porcelain -- design benches scripts] ne ""} { ap
 set fh [open [file join $root $md] w]
 puts $fh "# Offset budget by contributor (generated)\n"
 puts $fh "Written by `make offset-split` on commit $rev (scripts/offset_split.tcl, benches/offset_split.sp): the"
-puts $fh "schematic of every leaf at tt, 27 C, seeds 1 to $seeds, with the kit's mismatch on one"
+puts $fh "schematic of every leaf of the [expr {$side eq "ground" ? "ground-side macro" : "high-side variant (sense inputs at V_CM = AVDD)"}] at tt, 27 C, seeds 1 to $seeds, with the kit's mismatch on one"
 puts $fh "group of devices at a time (mm_ok = 0 on every other device; a group's draws are not"
 puts $fh "those of the same seed in the full run). Offset: (OUT - 0.4 V)/5 at the sense input,"
-puts $fh "code 16, inputs shorted at 0 V, from an operating point. Comparator: the threshold of"
+puts $fh "code 16, inputs shorted at the common mode, from an operating point. Comparator: the threshold of"
 puts $fh "a copy of cmp_strongarm in reset, where its second preamp balances (DC sweep of its"
 puts $fh "OUT-side input against VREF); the latch's own offset, divided by the preamps' gain,"
 puts $fh "is not in it. Mean and standard deviation over the $seeds draws.\n"

@@ -1,9 +1,9 @@
 # rampfit.tcl: error of the reproduced 1 MHz sense ramp (top bench, row ramp_error).
 #
 # Reads an ngspice wrdata file written with wr_singlescale, columns
-#     time  v(out)  v(gen)
-# where gen is the stimulus source's own node (before its 50 Ohm).  For each delay d
-# in [0, dmax] (step dstep) it forms
+#     time  v(out)  v(gen) - v(cm)
+# where gen is the stimulus source's own node (before its 50 Ohm) and cm the sense
+# inputs' common mode.  For each delay d in [0, dmax] (step dstep) it forms
 #     e(t) = OUT(t) - (VREF + 5 gen(t - d))
 # over every window [t_edge + 120 ns, t_edge + 400 ns] and keeps the d with the
 # smallest peak |e|.  Prints, as the bench's figures,

@@ -15,21 +15,3 @@ xcmp  OUT VREF CK DP DN PB AVDD VSS cmp_strongarm
 xrtt  OUT VREF CK VSS trim_routes
 xlsd  DP DN DEC VDDL VSS ls_dn
 .ends csa_analog
-
-* routes between the blocks (estimates until the macro is assembled); also
-* instantiated by the decks that join the blocks themselves (loop, core, model)
-.subckt csa_routes AP AN OUT VSS
-* gain network to the op-amp inputs
-XCWP AP VSS cparasitic C=20f
-XCWN AN VSS cparasitic C=20f
-* OUT to the comparator and the pin
-XCWO OUT VSS cparasitic C=50f
-.ends csa_routes
-
-* the trim path's routes (estimates until the macro is assembled): OUT and VREF to
-* the comparator's inputs, the clock from its shifter
-.subckt trim_routes INP INN CK VSS
-XCWINP INP VSS cparasitic C=20f
-XCWINN INN VSS cparasitic C=20f
-XCWCK  CK  VSS cparasitic C=20f
-.ends trim_routes

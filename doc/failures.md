@@ -357,3 +357,66 @@ full `signoff run` (commit 912fe27); "now" figures are from the CI run of record
     cause was not found: the stall is numerical (ngspice's step fell to 6e-21 s), the
     circuit is the same. Not mended beyond that; if it comes back the bench fails,
     as it should, and the case is the place to look.
+
+## The high-side variant (gain_net_hs, csa_core_hs, stage2_hs)
+
+Items 46-49 were met on the variant's schematics, sense inputs at V_CM = AVDD, in
+`signoff sim` runs of the shared benches in scratch configurations that listed the
+candidate netlists (a scratch copy of signoff/erdel_sense_hs.toml), or in operating
+points of the same netlists at -40, 27 and 125 C; the figures of the design as it
+now stands are the CI run of record's (README).
+
+46. **The first cut as the plan drew it settled in 121.6 ns at tt, and 1 um of Cf
+    moved it by tens of ns** (bench settle, tt: R = 39 kOhm as rppd 2u x 300u, Cf
+    10u x 10u across each 5R, pair 100u/1u, mirror 300u/1u, the tail and stage 2's
+    current source on one NMOS bias NB; Cf 11u gave 104.7 ns, 12u 154 ns, 8u 130 ns
+    with 11% overshoot). Causes: with R eight times the ground side's, the network's
+    closed-loop pole 5R Cf = R C_in (Cf balancing the input capacitance) sits near
+    20 ns, and C_in held the pair's gate (0.22 pF), the 2u units' substrate
+    capacitance (69 fF a unit) and the routes; and OUT's step, through the gate-drain
+    capacitance of stage 2's 80 current sources, moved the shared NB and with it the
+    tail (a hump of +0.8% decaying over about 80 ns at ss_hot). A capacitive divider
+    across R as well (Cx = 5 units of Cf) left 11-26% overshoot: the loop lost Cf's
+    lead. Fixed: units 1u x 150u (ratio sigma 0.16% in 25 draws of the kit's
+    mismatch model, against 0.07% at 2u x 300u and 0.37% at 0.5u x 75u), stage 2 with
+    its own NMOS bias from PB (NB feeds the tail alone), pair 90u/1u (gate 0.20 pF),
+    Cf 8u x 8u: 69 ns at tt and 97 ns at ss_hot, the slowest of the six corners (same
+    scratch benches, before the CI run).
+47. **The first trim transfer stepped 0.57 mV with +6.0 mV at code 16 and no
+    mismatch** (trim bench, `--samples 0`, tt; span -9.1/+8.6 mV): stage 2's PMOS
+    (480u/0.5u, V_SG 0.83 V at 800 uA) sat 0.19 V off the mirror diode's V_SG plus
+    its degeneration drop, and the pair's gm made the ground side's 4.8 um unit too
+    small. Fixed by sizing stage 2 to the diode (now 340u/0.5u with the degeneration
+    halved, item 48) and the unit for 0.8-0.9 mV steps (7u, 3.6u, then 4.1u as the pair
+    and the degeneration changed): steps 0.78-0.89 mV and spans -13.1/+12.4 mV at
+    worst over 30 samples (attempt 3 of item 49).
+48. **The offset at code 16 drifted +1.1 mV from 27 to 125 C with no mismatch**
+    (trim bench, `--samples 0`, pair 60u/0.5u: +0.32 mV at 27 C, +1.43 at 125 C,
+    -0.46 at -40 C). Cause: OUT1 - DA moved from +15 to +44 mV (stage 2's V_SG falls
+    0.47 mV/K, the mirror diode's plus its rsil drop 0.17 mV/K) and stage 1's gain
+    with the short pair was about 30. Fixed: pair L = 1u (gain about 70) and the fixed
+    degeneration halved (10 x 125 Ohm a side; the mirror's side then falls faster,
+    like stage 2's), stage 2 widened to match: the code-16 offset -0.15, +0.02 and
+    +0.27 mV at -40, 27 and 125 C (operating points, no mismatch). What is left at 125
+    C after trim, +0.25 mV, is mostly the sense sources' 49 Ohm difference times the
+    12 uA input current, which the trim removes at 27 C and whose correction then grows
+    with the drift a.
+49. **offset_trimmed_hot missed in three attempts (trim bench, 30 samples at tt, the
+    variant's schematics).** (1) Pair 60u/1u, the full degeneration, unit 7u: steps
+    1.01-1.17 mV (trim_step_high missed, so the bench printed no trimmed offset); its
+    logs give 2.23 mV at 125 C at the trimmed code (sample 18), a drift at code 16 of
+    +0.68 mV and a slope of -0.24 against the untrimmed offset (sigma 1.76 mV). (2)
+    The degeneration halved, stage 2 340u, unit 3.6u: drift +0.25 mV, but the
+    untrimmed sigma rose to 2.47 mV (the mirror's mismatch damped less): 2.57 mV, 2 of
+    30 over 1.5 mV. (3) Pair 90u/1u, Cf 8u, unit 4.1u, the design now: 1.87 mV, 1 of
+    30 over (sample 22: untrimmed -3.85 mV, trimmed +0.36 mV at 27 C); the 27 and -40
+    C rows met (0.71 and 0.86 mV worst). A pair of 120u/1u (Cf 8.5u, unit 4.7u) gave
+    2.14 mV, 3 of 30 over, and 106 ns at ss_hot. Cause: the correction is a current
+    divided by the pair's gm, and gm falls with temperature (weak inversion, 1/gm
+    proportional to T), so a trimmed part keeps -a times its untrimmed offset at 125 C
+    (a = +0.27); the untrimmed spread of the variant (sigma about 2 mV: its pair, the
+    39 kOhm network's ratio and the mirror) is four times the ground side's, whose
+    300 um2 PMOS pair the variant cannot have: R x C_in of the 39 kOhm network bounds
+    the pair's gate for 120 ns settling. Open: signoff/pending row
+    erdel_sense_hs:spec:offset_trimmed_hot. Not tried: a smaller R (more input current
+    than the plan's 13 uA a pin) for a larger pair at the same R x C_in.
