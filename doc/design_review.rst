@@ -277,8 +277,8 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
      - The variant's 39 kOhm network (F1) puts a closed-loop pole at 5R Cf = R C_in:
        with the ground side's sizes the step settled in 121.6 ns at tt, and OUT's
        step moved a bias shared by the tail and stage 2's current source
-     - rppd units 1u x 150u, the pair's gate held to 0.20 pF (90u/1u), Cf 8u x 8u,
-       stage 2 with its own NMOS bias; row settle_1pct of signoff/erdel_sense_hs.toml
+     - rppd units 1u x 150u, the pair's gate held to 0.20 pF (90u/1u), Cf 7.75u x
+       7.75u, stage 2 with its own NMOS bias; row settle_1pct of signoff/erdel_sense_hs.toml
        at every corner (doc/failures.md item 46)
      - see the README's high-side table for the worst figure
    * - H2

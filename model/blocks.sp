@@ -57,6 +57,7 @@ meas ac ff when yph=45 rise=1
 let tauf = 1e9/(2*pi*ff)
 let rfb = 1/real(y[0])
 echo "tau_f_ns = $&tauf"
+set tauf_s = "$&tauf"
 echo "r_fb_ohm = $&rfb"
 * loop gain T at codes 0, 16, 31, comparator in reset (Tian, as in benches/loop.sp):
 * crossover fc, phase margin, and ft = |T| f at 1 MHz (the integrator's constant)
@@ -92,7 +93,40 @@ foreach code 0 16 31
   echo "ft_mhz_code$code = $&ft"
   echo "fc_mhz_code$code = $&fc"
   echo "pm_deg_code$code = $&pm"
+  if $code = 16
+    set t16plot = "$curplot"
+  end
 end
+* the doublet: the closed loop at code 16 against the model's form, N = H (1 + T)/T
+* (1 + s tau_f), normalised at 10 kHz, is 1 where the network's signal path and its
+* feedback share the one pole 5R Cf. Its rise r_d up to twice the crossover (the two
+* sides' input capacitances unequal) is the model's doublet D = (1 + s r_d tau_d)/(1 +
+* s tau_d), tau_d from where |N| reaches sqrt(r_d); no rise, no doublet
+alterparam code = 16
+reset
+alter voutf ac = 0
+alter vi ac = 0
+alter ii ac = 0
+alter vgen ac = 1
+ac dec 40 10k 2g
+let tcl = {$t16plot}.t
+let ncl = v(out)*(1 + tcl)/tcl*(1 + j(2*pi*frequency*$tauf_s*1e-9))
+let nmag = mag(ncl/ncl[0])
+let flim = 2e6*{$t16plot}.fc
+meas ac r_d max nmag from=10k to=$&flim
+let r_d = (r_d + 1 + abs(r_d - 1))/2
+let sq_d = sqrt(r_d)
+let f_d = -1
+meas ac f_d when nmag=$&sq_d rise=1
+let tau_d = 10
+if f_d gt 0
+  let tau_d = 1e9/(2*pi*f_d*sq_d)
+else
+  let r_d = 1
+end
+echo "r_d = $&r_d"
+echo "tau_d_ns = $&tau_d"
+alter vgen ac = 0
 * the rails at code 16: large-signal slew into the high rail and out of it (the pair
 * fully switched), and the recovery from each rail
 alterparam code = 16

@@ -2,10 +2,13 @@
 //
 //   OUT = VREF + G (v_s + V_OS - (c - 16) LSB),   v_s = SNSP - SNSN
 //
-//   OUT(s) = [G / (1 + s tau_f)] [T(s) / (1 + T(s))] v_s(s)
+//   OUT(s) = [G D(s) / (1 + s tau_f)] [T(s) / (1 + T(s))] v_s(s)
 //   T(s)   = (w_t / s) (1 + s/z) / ((1 + s/p) (1 + s/p2))
+//   D(s)   = (1 + s R_D tau_d) / (1 + s tau_d)
 //
-// tau_f = 5 R C_f, the feedback network; z = 1/tau_f, the lead that C_f gives the
+// D, a doublet of the network's signal path against its feedback (the two sides'
+// input capacitances unequal; 1 where they balance, R_D = 1); tau_f = 5 R C_f, the
+// feedback network; z = 1/tau_f, the lead that C_f gives the
 // loop, and p its pole (C_f against the pair's input capacitance); p2, the second
 // stage. w_t = 2 pi F_T, the loop's gain-bandwidth (|T| f below the lead); p and p2
 // follow from the crossover F_C and the phase margin PM:
@@ -31,6 +34,8 @@ module csa_model #(
     parameter real FC_CODE  = 0.0,     // relative change of F_C per code step
     parameter real PM_CODE  = 0.0,     // change of PM per code step, deg
     parameter real TAU_F_NS = 7.2,     // feedback network, 5 R C_f
+    parameter real R_D      = 1.0,     // doublet: its zero over its pole, tau_d R_D
+    parameter real TAU_D_NS = 10.0,    // doublet: its pole
     parameter real SR_RISE_VUS = 85.0, // slew rate, rising, V/us
     parameter real SR_FALL_VUS = 120.0,// slew rate, falling, V/us
     parameter real V_OL     = 0.02,    // output swing, low
@@ -124,9 +129,10 @@ module csa_model #(
   localparam real X_LO = V_OL - SR_RISE_VUS * T_SAT_L_NS * 1e-3;
   localparam real X_HI = V_OH + SR_FALL_VUS * T_SAT_H_NS * 1e-3;
 
-  // states: filtered input, integrator, lead, output; xc, the integrator as stage 2
+  // states: the input through the doublet's pole, filtered input, integrator, lead,
+  // output; xc, the integrator as stage 2
   // passes it (within the swing)
-  real vs_f, x, xc, xc_o, w, vo, u, dx, vos, sr;
+  real vs_d, vs_f, x, xc, xc_o, w, vo, u, dx, vos, sr;
   bit  started = 0;
   logic [4:0] code_m = 5'd16;   // the code applied: the engine's, the last known while unknown
 
@@ -136,14 +142,17 @@ module csa_model #(
     if (code_m !== code_set) loop_at(code_m);
     vos = (VOS_MV - ($itor(code_m) - 16.0) * lsb_t()) * 1e-3;
     if (!started) begin                      // start at the DC solution
-      vs_f = snsp - snsn;
+      vs_d = snsp - snsn;
+      vs_f = vs_d;
       x  = clip(vref + G * (vs_f + vos), V_OL, V_OH);
       xc = x;
       w  = x;
       vo = x;
       started = 1;
     end
-    vs_f = vs_f + (snsp - snsn - vs_f) * DT_NS / TAU_F_NS;
+    // D = R_D + (1 - R_D)/(1 + s tau_d): vs_d, the input through the pole
+    vs_d = vs_d + (snsp - snsn - vs_d) * DT_NS / TAU_D_NS;
+    vs_f = vs_f + (R_D * (snsp - snsn) + (1.0 - R_D) * vs_d - vs_f) * DT_NS / TAU_F_NS;
     u    = vref + G * (vs_f + vos);
     sr   = ((u > vo) ? SR_RISE_VUS : SR_FALL_VUS) * 1e6;
     dx   = sr * tanh(wt * (u - vo) / sr);

@@ -8,8 +8,9 @@ source [file join $root scripts deck.tcl]
 
 # parameters from the blocks
 set deck [make_deck model/blocks.sp ""]
-set r [run_deck $deck]
-foreach k {gain_vv vol_v voh_v tau_f_ns sr_rise_vus sr_fall_vus t_sat_l_ns t_sat_h_ns} { set b($k) [need $r $k $deck] }
+# (no rise of the closed loop over its one pole: the doublet's frequency is not found)
+set r [run_deck $deck {f_d}]
+foreach k {gain_vv vol_v voh_v tau_f_ns r_d tau_d_ns sr_rise_vus sr_fall_vus t_sat_l_ns t_sat_h_ns} { set b($k) [need $r $k $deck] }
 foreach k {t_sat_l_ns t_sat_h_ns} {
     if {$b($k) < 0} { puts stderr "$tool: $deck: $k = $b($k), a recovery before the reversal"; exit 1 }
 }
@@ -25,6 +26,8 @@ set par [dict create \
     FC_CODE  [expr {($b(fc_mhz,31) - $b(fc_mhz,0)) / 31.0 / $b(fc_mhz,16)}] \
     PM_CODE  [expr {($b(pm_deg,31) - $b(pm_deg,0)) / 31.0}] \
     TAU_F_NS $b(tau_f_ns) \
+    R_D      $b(r_d) \
+    TAU_D_NS $b(tau_d_ns) \
     SR_RISE_VUS $b(sr_rise_vus) \
     SR_FALL_VUS $b(sr_fall_vus) \
     V_OL     $b(vol_v) \

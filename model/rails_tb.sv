@@ -12,6 +12,8 @@ module rails_tb #(
     parameter real PM_DEG     = 80.0,
     parameter real PM_CODE    = 0.0,
     parameter real TAU_F_NS   = 7.3,
+    parameter real R_D        = 1.0,
+    parameter real TAU_D_NS   = 10.0,
     parameter real SR_RISE_VUS = 85.0,
     parameter real SR_FALL_VUS = 120.0,
     parameter real V_OL       = 0.05,
@@ -32,7 +34,7 @@ module rails_tb #(
 
   csa_model #(
       .G(G), .F_T_MHZ(F_T_MHZ), .FT_CODE(FT_CODE), .F_C_MHZ(F_C_MHZ), .FC_CODE(FC_CODE), .PM_DEG(PM_DEG),
-      .PM_CODE(PM_CODE), .TAU_F_NS(TAU_F_NS), .SR_RISE_VUS(SR_RISE_VUS), .SR_FALL_VUS(SR_FALL_VUS), .V_OL(V_OL), .V_OH(V_OH),
+      .PM_CODE(PM_CODE), .TAU_F_NS(TAU_F_NS), .R_D(R_D), .TAU_D_NS(TAU_D_NS), .SR_RISE_VUS(SR_RISE_VUS), .SR_FALL_VUS(SR_FALL_VUS), .V_OL(V_OL), .V_OH(V_OH),
       .T_SAT_L_NS(T_SAT_L_NS), .T_SAT_H_NS(T_SAT_H_NS)
   ) u_model (
       .snsp(snsp), .snsn(0.0), .vref(0.4), .out(out),

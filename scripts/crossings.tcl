@@ -58,6 +58,16 @@ foreach {p config corners bl} $parts {
 }
 foreach j $jobs { catch {close $j} }
 
+# stretch rows (printed, gate nothing): from every configuration file
+set stretch {}
+foreach f [glob signoff/*.toml signoff/*/*.toml crossings/*.toml] {
+    set fh [open $f]; set t [read $fh]; close $fh
+    foreach part [split [regsub -all {\n(?=\[)} $t "\x01"] "\x01"] {
+        if {[string match {\[\[spec\]\]*} $part] && [regexp -line {^stretch\s*=\s*true} $part]
+            && [regexp -line {^name\s*=\s*"([^"]+)"} $part - n]} { lappend stretch $n }
+    }
+}
+
 set rows {}
 set fails {}
 foreach {p config corners bl} $parts {
@@ -77,7 +87,8 @@ foreach {p config corners bl} $parts {
                     regsub {\s*\(.*\)$} $rest {} unit
                     set bound ""
                     regexp {\((.*)\)} $rest - bound
-                    if {$c eq ""} { set cn "tt, 30 samples (worst: $corner; $spread)" } else { set cn $c }
+                    set at [expr {$state eq "measured" ? "printed" : "worst"}]
+                    if {$c eq ""} { set cn "tt, 30 samples ($at: $corner; $spread)" } else { set cn $c }
                     lappend rows [list $p $b $cn $row $state $fig $unit $bound]
                     incr n
                 }
@@ -134,6 +145,7 @@ puts $fh "|---|---|---|---|---|---|---|"
 foreach r $rows {
     lassign $r p b c row state fig unit bound
     set st [expr {$state eq "missed" ? "**missed**" : $state}]
+    if {$row in $stretch} { append st " (stretch, gates nothing)" }
     puts $fh "| $p | $b | $c | $row | $st | $fig $unit | $bound |"
 }
 puts $fh ""
@@ -150,5 +162,6 @@ if {[llength $fails]} {
     puts $fh "None."
 }
 close $fh
-set missed [llength [lsearch -all -index 4 $rows missed]]
-puts "crossings: [llength $rows] rows, $missed missed, [llength $fails] runs failed; written to $out"
+set missed 0
+foreach r $rows { if {[lindex $r 4] eq "missed" && [lindex $r 3] ni $stretch} { incr missed } }
+puts "crossings: [llength $rows] rows, $missed binding rows missed, [llength $fails] runs failed; written to $out"

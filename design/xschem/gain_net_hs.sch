@@ -81,9 +81,11 @@ C {sg13g2_pr/rppd.sym} 300 820 0 0 {name=R9 w=1u l=150u model=rppd body=VSS spic
 C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=R10 w=1u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/rppd.sym} 300 980 0 0 {name=R11 w=1u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
 C {sg13g2_pr/rppd.sym} 300 1060 0 0 {name=R12 w=1u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/cap_cmim.sym} 480 260 0 0 {name=CFP model=cap_cmim w=8u l=8u m=1 spiceprefix=X text_size_5=0}
-T {Cf 8u x 8u cmim: 5R Cf balances the
+C {sg13g2_pr/cap_cmim.sym} 480 260 0 0 {name=CFP model=cap_cmim w=7.75u l=7.75u m=1 spiceprefix=X text_size_5=0}
+T {Cf 7.75u x 7.75u cmim: 5R Cf balances the
 pair's input capacitance; with R this large,
-a closed-loop pole near 20 ns} 500 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 900 0 0 {name=CFN model=cap_cmim w=8u l=8u m=1 spiceprefix=X text_size_5=0}
+a closed-loop pole near 20 ns; at 7.75u the fast
+corners overshoot over 1.3%, not on the 1% band
+(8u and 8.25u put ff_cold, ff_hot on it)} 500 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 900 0 0 {name=CFN model=cap_cmim w=7.75u l=7.75u m=1 spiceprefix=X text_size_5=0}
 T {Cf, same as CFP} 500 990 0 0 0.2 0.2 {}

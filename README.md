@@ -48,9 +48,11 @@ presents the word to fuse.
 | gain_net | design/xschem/gain_net.sch; layout/gain_net.tcl | 12 identical 5 kOhm rppd units (R : 5R), Cf 0.29 pF across each 5R; drawn in Magic, the units in one row in one orientation with dummies at both ends, each side's 5R string centred on its own R unit and the two sides mirror images, the two Cf side by side, 49 x 73 um (doc/gain_net_layout.png) |
 | cmp_strongarm | design/xschem/cmp_strongarm.sch; layout/cmp_strongarm.tcl | cascoded PMOS preamp (640 um2 pair, 2.0 mV threshold below VREF), second preamp stage, StrongARM latch, NAND SR latch, CK buffer; the switching parts on a supply filtered by 250 Ohm and 5 pF; drawn in Magic, the pair a common-centroid quad of 16-finger units with dummies, each unit in its own well, cascodes, loads and second stage mirror images, the latch, its clock, the SR latch and the routes from the preamp mirror images about the latch's axis, the switching side and its 5 pF cmim apart on their own ties, 174 x 137 um (doc/cmp_strongarm_layout.png) |
 | ls_up, ls_dn | design/xschem/ls_up.sch, ls_dn.sch; layout/ls_up.tcl, ls_dn.tcl | level shifters VDDL to AVDD (code bits, CK; a full latch with weak keepers, so it holds a rail state with VDDL absent) and back (decision); drawn in Magic, one ls_up cell for the six copies with its supplies as rails across it, 15.35 x 12.77 um, and ls_dn with its halves mirror images, 9.80 x 5.80 um (doc/ls_up_layout.png, doc/ls_dn_layout.png) |
+| gain_net_hs, csa_core_hs, stage2_hs | design/xschem/gain_net_hs.sch, csa_core_hs.sch, trim_leg_hs.sch, stage2_hs.sch | the high-side variant's own leaves (schematics; not drawn yet): 39 kOhm rppd units (R : 5R) with Cf 7.75 x 7.75 um; NMOS pair 90u/1u on an NMOS tail, PMOS mirror 150u/1u with rsil degeneration to AVDD and the 5-bit trim with hv PMOS switches (leg A on T[k], leg B on TB[k], so a higher code still lowers OUT); PMOS common source 340u/0.5u with an NMOS source load from its own bias, Cc 0.94 pF, Rz 1.6 kOhm, CP 0.15 pF gate to AVDD (doc/datasheet.md, section 8) |
 | csa_amp, csa_analog | design/spice/*.spice | hand-written levels above: the op-amp, and every analog block joined; the estimated loads of the routes between blocks (OUT1 in csa_amp; AP, AN and OUT in csa_analog's csa_routes, which the decks that join blocks themselves use too; OUT and VREF to the comparator and CK in trim_routes) |
 | trim_engine | rtl/trim_engine.sv, rtl/trim_engine_cosim.sv | the SAR (code and comparator clock follow the TRIM_EN pin), and its d_cosim wrapper (one input vector, one output vector); rtl/tb: its self-checking bench and reset test; flow/: the stock OpenROAD flow on sg13g2_stdcell |
 | csa_model | model/csa_model.sv | the real-number model for the controller's top level, its parameters from model/blocks.sp at each corner; at the rails every state stays within the swing and leaving a rail waits for the first stage, as on the transistors (model/rails.sp against model/rails_tb.sv) |
+| csa_amp_hs, csa_analog_hs | design/spice/*_hs.spice | the variant's levels above, the same ports as csa_amp and csa_analog; the routes' estimates (design/spice/routes.spice) are shared |
 | trim_engine_x | design/spice/trim_engine_x.spice | the engine in an ngspice run: bridges, d_cosim, kit standard-cell buffers on VDDL |
 
 The leaves are drawn xschem schematics, the reasons for the sizes beside the
@@ -273,12 +275,14 @@ corner) and the top bench (a whole search and three ramp periods at each corner)
   in signoff/; prints signoff/pending and ends with `N passed, N failed`). CI runs
   `.ci/run`, which installs what it uses, runs `make` and then `make check`.
 - Outside CI: `make montecarlo` (the mismatch record, doc/montecarlo.md),
-  `make crossings` (the crossing corners, doc/crossings.md), `make plots` (the
+  `make crossings` (the crossing corners of both macros and the high-side variant's
+  other common modes, doc/crossings.md), `make plots` (the
   pictures of the core and the drawn leaves; needs rsvg-convert from librsvg2-bin), `make schematic` (every row on the
   drawn schematics), `make offset-split` (doc/offset_budget.md), and after
   `make check`: `make curves` (the datasheet's curves, gnuplot; the target installs
   gnuplot-nox) and `make records` (doc/model_records.md).
-  `tclsh scripts/tables.tcl RUN SCHEMATIC_RUN COMMIT` writes the datasheet's tables,
+  `tclsh scripts/tables.tcl RUN SCHEMATIC_RUN COMMIT` writes the datasheet's tables
+  (`tclsh scripts/tables.tcl hs RUN COMMIT` the high-side variant's),
   `tclsh scripts/runtime.tcl RUN ...` the run-minute table below.
 - The user's documents: doc/datasheet.md and doc/trim_procedure.md.
 
@@ -295,8 +299,9 @@ corner) and the top bench (a whole search and three ramp periods at each corner)
 ## Layout of the repository
 
 ```
-design/xschem/   leaf cells (.sch, .sym); trim_leg.tcl types out the trim leg
-design/spice/    levels above: csa_amp, csa_analog, trim_engine_x
+design/xschem/   leaf cells (.sch, .sym), the high-side variant's (*_hs) among them;
+                 trim_leg.tcl types out the trim legs of both
+design/spice/    levels above: csa_amp, csa_analog, their *_hs, routes, trim_engine_x
 layout/          csa_core.tcl, gain_net.tcl, stage2.tcl, bias_dist.tcl, cmp_strongarm.tcl,
                  ls_up.tcl, ls_dn.tcl (the drawn leaves, Magic), draw.tcl (their shared
                  steps), rules.tcl + rules.drc (two kit rules), plot.rb
@@ -307,14 +312,18 @@ model/           csa_model.sv, its block simulations (blocks.sp), its bench (mod
 flow/            the trim engine's OpenROAD configuration and flow.tcl
 benches/         one ngspice deck per figure group (cmp.sp and sar.sp: the trim path's
                  leaves); search.spice, the circuit and engine that trim_sar.sp, sar.sp
-                 and top.sp share; trim.tcl, pwrup.tcl (commands)
+                 and top.sp share; levels.spice, the macro under the decks, which
+                 ground_side.spice or high_side.spice (a configuration's [spice]
+                 include) picks; trim.tcl, pwrup.tcl, vcm.tcl (commands)
 scripts/         rampfit.tcl, flatten.tcl, deck.tcl, crossings.tcl, check.tcl (make check),
                  curves.tcl + curves/*.gp, tables.tcl, records.tcl, offset_split.tcl,
                  montecarlo.tcl, runtime.tcl (doc/)
 tests/           *.test (tcltest), cases/ (own inputs), faults/ (planted faults)
-signoff/         *.limits.toml (locked copies), erdel_sense.toml (+ erdel_sense/), csa_core.toml,
-                 csa_leaves.toml, pending
-crossings/       crossings.toml (corners outside the locked set), schematic.toml (make schematic),
+signoff/         *.limits.toml (locked copies), erdel_sense.toml (+ erdel_sense/),
+                 erdel_sense_hs.toml (+ erdel_sense_hs/), csa_core.toml, csa_leaves.toml,
+                 pending
+crossings/       crossings.toml and hs.toml (corners outside the locked set), hs_vcm_*.toml
+                 (the variant at other common modes), schematic.toml (make schematic),
                  montecarlo.toml (make montecarlo)
 doc/             datasheet.md, trim_procedure.md, design_review.rst, failures.md,
                  verification_time.md, crossings.md, offset_budget.md, montecarlo.md and

@@ -444,8 +444,9 @@ The 1 MHz sense ramp at tt after the trim, third period, against the ideal 0.4 V
 
 model/csa_model.sv, for the controller's top-level simulation (Icarus or Verilator):
 
-    OUT(s) = [G / (1 + s tau_f)] [T(s) / (1 + T(s))] (v_s + V_OS - (c - 16) LSB) + VREF
+    OUT(s) = [G D(s) / (1 + s tau_f)] [T(s) / (1 + T(s))] (v_s + V_OS - (c - 16) LSB) + VREF
     T(s)   = (w_t / s) (1 + s tau_f) / ((1 + s/p) (1 + s/p2))
+    D(s)   = (1 + s R_D tau_d) / (1 + s tau_d)
 
 with the integrator's rate SR tanh(w_t e / SR), SR the large-signal slew rate of the
 direction (SR_RISE, SR_FALL); the trim interface through rtl/trim_engine.sv and the
@@ -455,7 +456,10 @@ first stage's output does while OUT is pinned: leaving a rail then waits until t
 integrator is back, up to T_SAT after the deepest saturation. Its parameters at a
 corner come from model/blocks.sp: gain and swing by a DC sweep, tau_f from the gain
 network alone, the loop gain's integrator constant F_T, crossover F_C and phase
-margin PM at codes 0, 16 and 31, SR_RISE and SR_FALL the largest slopes of OUT into
+margin PM at codes 0, 16 and 31, the doublet D from the closed loop at code 16 divided
+by the model's form (its rise R_D up to twice the crossover, tau_d where it is half
+way in dB; 1.00 on the ground side, where the network's two sides balance, and about
+1.04 on the high-side variant, section 8), SR_RISE and SR_FALL the largest slopes of OUT into
 and out of the high rail, and T_SAT at each rail the time from the reversal of the
 op-amp's inputs until OUT1 is back where OUT leaves the rail, after 400 ns there; p
 and p2 follow from F_C and PM in closed form (comments in the model). The model's
@@ -464,3 +468,97 @@ recovery from each rail (doc/failures.md item 43: what the model did at the rail
 before). The long records (DC transfer
 over 0..300 mV, the 32-code transfer at -40, 27 and 125 C) are in model_records.md
 (`make records`, the model's figures).
+
+## 8. The high-side variant (erdel_sense_hs)
+
+A second macro on the same 3.3 V devices for a sense resistor in the supply path of
+the buck's high-side switch: SNSP and SNSN ride at a common mode V_CM from 2.0 V up to
+AVDD, with the ground-side macro's differential range (-20 to +300 mV), gain (5.00
+V/V), reference (VREF 0.4 V), output, trim procedure (the tester shorts the inputs,
+here at V_CM = AVDD) and pins. Its sign-off is signoff/erdel_sense_hs.toml (the
+locked erdel_sense_hs.limits.toml: the same rows and corners as the ground side's,
+every bench with the sense inputs at V_CM = AVDD, the least headroom), on the
+variant's own leaves as drawn in xschem (not drawn in layout yet) and the ground
+side's drawn comparator, shifters and bias, extracted. The benches are the ground
+side's decks: benches/high_side.spice sets hs = 1 and vcm = AVDD, and
+benches/levels.spice then wraps csa_analog_hs, csa_amp_hs and gain_net_hs as the
+decks' dut, dut_amp and dut_net. The trim engine's logic and flow rows stay with
+erdel_sense: one RTL serves both.
+
+```
+ IBIAS -->[bias_dist]--PB------------------+--------------------+
+                                           |                    |
+ SNSP --+   +--------------+   AP   +------v---------+  +-------v--------+
+ (V_CM) +-->| gain_net_hs  |------->| csa_core_hs    |  | stage2_hs      |
+ SNSN --+-->| R = 39 kOhm  |   AN   | NMOS pair on an|->| PMOS CS        |--+--> OUT
+ VREF --+-->| R : 5R, Cf   |------->| NMOS tail, PMOS| 1| NMOS source,   |  |
+        |   +------^-------+        | mirror, rsil   |  | own NMOS bias; |  |
+        |          +--------------- | degen + 5b trim|  | Cc, Rz; CP     |  |
+        |                           +------^---------+  +----------------+  |
+        |                     T/TB[4:0] from ls_up (as the ground side)     |
+        +------ cmp_strongarm, ls_up, ls_dn, trim_engine: the ground side's |
+```
+
+| block | what it is | file |
+|---|---|---|
+| gain_net_hs | twelve identical rppd units 1 x 150 um (R = 38.7 kOhm), R : 5R as gain_net; Cf 7.75 x 7.75 um cmim across each 5R | design/xschem/gain_net_hs.sch |
+| csa_core_hs | hv NMOS pair 90 um / 1 um on a 10 x (10/2 um) NMOS tail (100 uA, its bias NB from a PB unit into an NMOS diode, 0.6 pF on NB); PMOS mirror 150 um / 1 um with rsil degeneration to AVDD (ten 125 Ohm units a side) and the 5-bit trim at the AVDD end: rsil units 2 x 4.1 um (18.8 Ohm) shorted by hv PMOS switches (three times the ground side's width for the same Ron) | design/xschem/csa_core_hs.sch, trim_leg_hs.sch (typed out by trim_leg.tcl) |
+| stage2_hs | PMOS common source 340 um / 0.5 um at 800 uA, NMOS source load 80 x (5/1 um) from its own NMOS bias (a PB unit into a diode, 0.3 pF), Miller Cc 0.94 pF with Rz 1.6 kOhm, CP 0.15 pF from its gate to AVDD | design/xschem/stage2_hs.sch |
+| csa_amp_hs, csa_analog_hs | the levels above, the same ports as csa_amp and csa_analog | design/spice/ |
+
+**Why these sizes.** With R eight times the ground side's (the input current, below),
+the network's closed-loop pole 5R Cf = R C_in (Cf balancing the input capacitance)
+comes near 20 ns, so the pair's gate is held to 0.20 pF and the units to 1 um wide
+(2 um units' substrate capacitance slowed the step past 100 ns); stage 2 has its own
+NMOS bias, since OUT's step through its 80 current sources' gate-drain capacitance
+moved a bias shared with the tail (doc/failures.md item 46). Leg A, on the diode
+side, keeps a unit in where c[k] = 1 (its PMOS switches take T[k]), leg B takes
+TB[k]: a higher code adds degeneration on the diode side, the output side's current
+rises, and OUT falls, so the ground side's engine and comparator serve as they are
+(finding F2). The pair at L = 1 um and half the ground side's fixed degeneration keep
+the drift of OUT1 - DA, and with it of the offset, to +0.27 mV at 125 C with no
+mismatch (item 48). CP holds stage 2's gate to AVDD through the supply bounce of the
+comparator's decision (the kickback at OUT fell from 0.26 to 0.18 mV at ff_cold,
+scratch runs of the top bench). The model needs one term more than the ground side's:
+the two sides' input capacitances differ, and the closed loop rises 4% over its one
+pole near the crossover; model/blocks.sp measures that doublet (R_D, tau_d) and the
+model carries it (section 7).
+
+**Pins and conditions.** The pins of section 2, with these differences: SNSP and SNSN
+at V_CM = 2.0 V to AVDD; each carries (V_CM - VREF)/6R into the network, 12.7 uA
+(SNSP) and 11.4 uA (SNSN, (V_CM - OUT)/6R) at V_CM = 3.3 V, OUT 0.65 V (an operating
+point at tt); that current flows out at VREF (SNSP's side) and OUT. Sources on SNSP and
+SNSN should be equal: a difference of dR Ohm adds dR x 12.7 uV at the sense input,
+which the trim removes only for the tester's own sources. The VREF pin sinks 12.7 uA:
+its source impedance times that, over 5, appears at the sense input.
+
+### The input current's offset budget (F1)
+
+At the sense input, V_CM = AVDD = 3.3 V, tt. The bench's sources are 50 Ohm on SNSP
+and VREF and 1 Ohm on SNSN. I = 12.7 uA (SNSP's side, operating point above); a =
++0.27 at 125 C, the trim's drift (the trim bench, row trim_drift_hot printed by
+every sample).
+
+| term | formula | at 27 C | at 125 C, code trimmed at 27 C |
+|---|---|---|---|
+| VREF pin lifted by the network's current | I x 50 Ohm / 5 | +0.13 mV, not trimmed (the comparator compares OUT with the lifted pin) | +0.13 mV |
+| the sources' 49 Ohm difference | 50 x 12.7 uA - 1 x 11.4 uA = 0.62 mV | trimmed | a x 0.62 = +0.17 mV |
+| the network's ratio error (kit mismatch, 0.16% sigma a side, 25 draws) | (V_CM - VREF)/6 x sigma x sqrt 2 | 1.06 mV sigma, trimmed | a x 1.06 = 0.29 mV sigma |
+
+Against the trim bench's figures (30 samples, the run named with the tables below):
+the offset at code 16 with no mismatch moved +0.25 mV from 27 to 125 C in the fit of
+the samples' hot offsets (doc/failures.md item 49), which is the 0.17 mV source term
+and 0.1 mV of OUT1 - DA drift; the slope of the hot offset against each part's
+untrimmed offset is -0.27, i.e. -a: every contributor whose offset holds with
+temperature (the pair's thresholds, the network's ratio) leaves -a times itself at
+125 C, and the variant's untrimmed spread (sigma about 2 mV, four times the ground
+side's) makes that the largest term. Row offset_trimmed_hot is missed (1 of 30 parts
+over 1.5 mV; signoff/pending); the 27 and -40 C rows are met.
+
+<!-- tables hs: begin -->
+<!-- tables hs: end -->
+
+**Common mode.** doc/crossings.md (`make crossings`, outside CI) holds the variant's
+gain, loop and settling at V_CM = 2.0 V and AVDD - 0.3 V at the six corners of its
+sign-off, the process crossings at V_CM = AVDD, and the trimmed offset's change when
+a part trimmed at V_CM = AVDD runs at the other two common modes (30 samples, tt).

@@ -381,7 +381,7 @@ now stands are the CI run of record's (README).
     mismatch model, against 0.07% at 2u x 300u and 0.37% at 0.5u x 75u), stage 2 with
     its own NMOS bias from PB (NB feeds the tail alone), pair 90u/1u (gate 0.20 pF),
     Cf 8u x 8u: 69 ns at tt and 97 ns at ss_hot, the slowest of the six corners (same
-    scratch benches, before the CI run).
+    scratch benches, before the CI run); Cf is now 7.75u (item 50).
 47. **The first trim transfer stepped 0.57 mV with +6.0 mV at code 16 and no
     mismatch** (trim bench, `--samples 0`, tt; span -9.1/+8.6 mV): stage 2's PMOS
     (480u/0.5u, V_SG 0.83 V at 800 uA) sat 0.19 V off the mirror diode's V_SG plus
@@ -420,3 +420,23 @@ now stands are the CI run of record's (README).
     the pair's gate for 120 ns settling. Open: signoff/pending row
     erdel_sense_hs:spec:offset_trimmed_hot. Not tried: a smaller R (more input current
     than the plan's 13 uA a pin) for a larger pair at the same R x C_in.
+50. **The real-number model's settling was 22% (ff_cold) and 38% (ff_hot) off the
+    variant's transistors, and its recovery from the rails 47% off at tt** (the whole
+    `signoff run` of signoff/erdel_sense_hs.toml before commit 142805e). The variant's
+    closed loop, divided by the model's form G/(1 + s tau_f) x T/(1 + T), rises 3-5%
+    near the crossover (an AC run of the settle deck at ff_hot: +4.3% at 16-25 MHz):
+    the two sides' input capacitances differ, so the network's signal path and its
+    feedback do not share one pole, and the fast corners' step overshoots 1.0-1.6%
+    with a 25 ns tail. Fixed in part: model/blocks.sp measures that rise as a doublet
+    (R_D, tau_d) and the model carries it in its signal path (model/csa_model.sv;
+    1.00 on the ground side, whose agreement stayed within 1.2 to 4.7% at tt, ss_cold
+    and ff_hot in `signoff sim` runs). The settling row then met at every corner but
+    the one whose overshoot sat on the 1% band (ff_cold 30% off with Cf 8u; ff_hot 35%
+    with 8.25u: there a 0.1% error in the overshoot moves the 1% time by tens of ns);
+    Cf 7.75u puts every fast corner's overshoot above 1.3%: agreement 0.3 to 4.4% at
+    tt, ss_hot, ff_cold and ff_hot (scratch runs), 1% settling 62 to 97 ns. The
+    recovery from the rails stays open (signoff/pending, erdel_sense_hs:spec:
+    model_recovery): 10% off at tt and ff_cold and 45% at ss_hot with Cf 7.75u, its
+    last exit from a 1% band again sitting on the doublet's tail; the model's T_SAT
+    pair (4 ns at the high rail, 23 ns at the low, measured as on the ground side)
+    gives the high rail's recovery 18 ns short and the low rail's 20 ns long at tt.
