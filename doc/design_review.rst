@@ -9,8 +9,10 @@ what the work that drew the trim path's leaves found (L1-L3), and what the
 high-side variant's first circuit found (H1-H2). Unless a row says
 otherwise, every figure in the state column comes from the CI run of record named in
 the README (`.ci/run` on a clean clone, which runs `signoff run` whole on
-signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml), with
-all seven leaves **extracted** from their drawn layouts, the routes between blocks
+signoff/csa_core.toml, signoff/csa_leaves.toml, signoff/erdel_sense.toml and
+signoff/erdel_sense_hs.toml), with all seven leaves **extracted** from their drawn
+layouts (the high-side variant's rows, F1, F2 and H1-H2: its own three leaves as
+their schematics, the four it shares extracted), the routes between blocks
 estimated in the levels above, at the six corners of signoff/erdel_sense.toml (tt,
 ss_hot, ss_cold, ff_cold, ff_hot, and the crossing ff_wcs_cold; csa_leaves.toml has
 the first five); mismatch rows over 30 fixed seeds at tt. Figures that come from
@@ -188,9 +190,10 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
        variant's trim bench at V_CM = AVDD (signoff/erdel_sense_hs.toml); the budget
        lines in the datasheet's section 8; crossings at V_CM = 2.0 V and AVDD - 0.3 V
        (`make crossings`, doc/crossings.md)
-     - partly met: offset_trimmed_27 and _cold met, offset_trimmed_hot missed (H2,
-       signoff/pending); the budget lines and the crossings in the datasheet's
-       section 8 and doc/crossings.md
+     - partly met: R = 38.7 kOhm, 12.7 uA on SNSP at 3.3 V; offset_trimmed_27 and
+       _cold met (0.696, 0.819 mV), offset_trimmed_hot missed (1.569 mV, H2,
+       signoff/pending); the budget lines in the datasheet's section 8, the
+       crossings at the two other common modes in doc/crossings.md
    * - F2
      - With a PMOS mirror and a PMOS second stage, moving units to leg B would raise
        OUT: the reused engine would run parts to the wrong end of the code
@@ -280,12 +283,15 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
      - rppd units 1u x 150u, the pair's gate held to 0.20 pF (90u/1u), Cf 7.75u x
        7.75u, stage 2 with its own NMOS bias; row settle_1pct of signoff/erdel_sense_hs.toml
        at every corner (doc/failures.md item 46)
-     - see the README's high-side table for the worst figure
+     - met on the variant's schematics: 1% settling 61.7 to 96.5 ns (ff_hot worst;
+       limit 120 ns), phase margin 68.9 deg worst (ff_hot); the stretch row's 80 ns
+       missed at four corners
    * - H2
      - The variant's trimmed offset at 125 C keeps -a times each part's untrimmed
        offset (a = +0.27, the pair's 1/gm rising with temperature), and its untrimmed
        spread (sigma about 2 mV) is four times the ground side's
      - trim bench, 30 samples, row offset_trimmed_hot; three attempts (doc/failures.md
        item 49)
-     - open: 1.87 mV worst, 1 of 30 over 1.5 mV, on the schematic (signoff/pending,
-       erdel_sense_hs:spec:offset_trimmed_hot)
+     - open: 1.569 mV worst, 1 of 30 over 1.5 mV, on the variant's schematics
+       (signoff/pending, erdel_sense_hs:spec:offset_trimmed_hot); the 27 and -40 C
+       rows met (0.696 and 0.819 mV)

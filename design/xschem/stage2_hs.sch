@@ -83,4 +83,4 @@ damps the step at ff_hot} 580 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -150 2 0 {name=CP model=cap_cmim w=10u l=10u m=1 spiceprefix=X text_size_5=0}
 T {CP 0.15 pF, IN to AVDD: V_SG rides through the AVDD
 bounce of the comparator's decision (kickback at
-OUT 0.26 -> 0.18 mV, ff_cold); top plate on IN} 620 -300 0 0 0.2 0.2 {}
+OUT 0.26 -> 0.18 mV, ff_cold, with Cf 8u); top plate on IN} 620 -300 0 0 0.2 0.2 {}

@@ -184,6 +184,71 @@ gain, loop, settle and top at five crossing corners with every leaf drawn, 50 ro
 none missed (worst: settle 69.2 ns at ff_wcs_hot, phase margin 71.9 deg at
 ss_bcs_hot, fit delay 21.8 ns at fs_hot, kick 0.118 mV at sf_cold).
 
+### High-side variant (erdel_sense_hs)
+
+The same amplifier for a sense resistor in the supply path of the buck's high-side
+switch: SNSP and SNSN ride at a common mode V_CM from 2.0 V to AVDD, with the
+ground-side macro's pins, differential range, gain, reference, output and trim
+procedure (the tester shorts the inputs at V_CM = AVDD). What changes is its three
+own leaves (doc/datasheet.md, section 8):
+
+```
+ SNSP (V_CM) -50R-+   +--------------+  AP  +-------------------+   +----------------+
+                  +-->| gain_net_hs  |----->| csa_core_hs       |-->| stage2_hs      |--+--> OUT
+ SNSN (V_CM) --1R-+-->| R = 39 kOhm, |  AN  | NMOS pair, PMOS   |   | PMOS CS, NMOS  |  |   5 pF
+ VREF -----------50R->| R : 5R, Cf   |----->| mirror + rsil trim|   | source, Cc, Rz |  |
+                      +------^-------+      +---------^---------+   +----------------+  |
+                             +-------------------------------------------feedback-------+
+   bias_dist, cmp_strongarm, ls_up, ls_dn, trim_engine: the ground side's (the trim reads
+   OUT against VREF at 0.4 V as there)
+```
+
+Pins: as the ground-side macro's (doc/datasheet.md, section 2), with SNSP and SNSN at
+V_CM = 2.0 V to AVDD. Each sense pin carries (V_CM - VREF)/6R into the network: 12.7
+uA on SNSP and 11.4 uA on SNSN at V_CM = 3.3 V (R = 38.7 kOhm; an operating point at
+tt), which leaves at VREF and OUT. The sources on SNSP and SNSN should be equal: each
+Ohm of difference adds 12.7 uV at the sense input that the trim removes only for the
+tester's own sources, and whose correction then drifts with the trim's a (+0.27 at
+125 C).
+
+Every row of the locked erdel_sense_hs.limits.toml and the project's rows that apply
+(kickback, the pair's headroom, the trim span and steps, power-up, the model at the
+rails) on the variant's schematics, the ground side's comparator, shifters and bias
+extracted from their layouts, sense inputs at V_CM = AVDD; the CI run of record
+(signoff/erdel_sense_hs.toml, SIGNOFF OPEN: two rows pending):
+
+| row | limit | worst figure | where | state |
+|---|---|---|---|---|
+| settle_1pct: 20 -> 80 mV, worst of codes 0/16/31 | <= 120 ns | 96.5 ns | ff_hot | met |
+| gain | 5.00 V/V +-1.5% | 4.991 V/V (4.991 to 4.994) | ff_cold | met |
+| offset_trimmed_27 | <= 1.0 mV | 0.696 mV | tt sample 6 | met |
+| offset_trimmed_cold | <= 1.5 mV | 0.819 mV | tt sample 5 | met |
+| offset_trimmed_hot | <= 1.5 mV | **1.569 mV** (1 of 30 over) | tt sample 22 | **missed**, pending (design review H2; doc/failures.md item 49) |
+| offset_untrimmed (reported) | none | -2.71 to +2.54 mV | tt, 30 samples | reported |
+| phase_margin | >= 55 deg | 68.9 deg | ff_hot | met |
+| supply_current | <= 1.4 mA | 1.046 mA | tt | met |
+| trim_completes | >= 1 | 1 | every corner | met |
+| ramp_error_typical / ramp_error | <= 2% / 3% | 0.057% / 0.062% | tt / ss_hot | met |
+| ramp_fit_delay | <= 30 ns | 26.0 ns | ss_cold | met |
+| model_agreement | <= 10% | 4.5% | ff_hot | met |
+| stretch: settle_1pct_80ns | <= 80 ns | 96.5 ns | ff_hot | missed (gates nothing) |
+| stretch: slew | >= 20 V/us | 20.0 V/us | ss_hot | met (gates nothing) |
+| own: kick_top / kick_trim | <= 0.25 mV | 0.246 / 0.182 mV | ff_cold / tt | met |
+| own: pair_headroom (inputs at V_CM = AVDD) | >= 0 mV | 380 mV | ss_hot | met |
+| own: trim span low / high | <= -12 / >= 12 mV | -13.03 / +12.27 mV | tt samples | met |
+| own: trim steps | 0.6 to 1.0 mV | 0.754 to 0.898 mV | tt samples | met |
+| own: model_recovery | <= 10% | **44.9%** | ss_hot | **missed**, pending (doc/failures.md item 50) |
+| own: model_swing, model_settle | 0 mV, <= 120 ns | 0 mV, 92.2 ns | | met |
+| own: pwrup_code, pwrup_ck, pwrup_shift, pwrup_iavdd_vddl_absent | 0, 0, <= 0.05 mV, <= 1400 uA | 0, 0, 0 mV, 1069 uA | ff_wcs_cold | met |
+
+Reported with no limit: noise 34.9 to 51.1 nV/rtHz at 100 kHz (the 39 kOhm network's
+own), PSRR 57.5 dB at 100 kHz and 39.4 dB at 1 MHz worst (ss_hot), CMRR 63.3 dB worst
+(ss_hot), linear input -36 mV (at most) to +449 mV (at least). At V_CM = 2.0 V and
+AVDD - 0.3 V (doc/crossings.md, `make crossings`, outside CI) the variant's gain, loop
+and settling rows hold at the six corners, and a part trimmed at V_CM = AVDD moves by
+at most 0.89 mV at 27 C over 30 samples (the network's ratio error times the change of
+V_CM - VREF); the process crossings at V_CM = AVDD are there too.
+
 ### Verification time
 
 Run-minutes of the CI run of record, configuration by configuration and bench by

@@ -518,8 +518,11 @@ rises, and OUT falls, so the ground side's engine and comparator serve as they a
 (finding F2). The pair at L = 1 um and half the ground side's fixed degeneration keep
 the drift of OUT1 - DA, and with it of the offset, to +0.27 mV at 125 C with no
 mismatch (item 48). CP holds stage 2's gate to AVDD through the supply bounce of the
-comparator's decision (the kickback at OUT fell from 0.26 to 0.18 mV at ff_cold,
-scratch runs of the top bench). The model needs one term more than the ground side's:
+comparator's decision, which the PMOS stage, unlike the ground side's NMOS one, passes
+to OUT (scratch runs of the top bench at ff_cold with Cf 8u: the kickback at OUT 0.26
+mV without CP and 0.15 mV with the bench's AVDD source at 1 mOhm in place of 1 Ohm,
+0.18 mV with CP; with Cf 7.75u the CI run reads 0.246 mV, limit 0.25; a CP of 0.6 pF
+read 0.16 mV but put tt's overshoot on the 1% band, doc/failures.md item 50). The model needs one term more than the ground side's:
 the two sides' input capacitances differ, and the closed loop rises 4% over its one
 pole near the crossover; model/blocks.sp measures that doublet (R_D, tau_d) and the
 model carries it (section 7).

@@ -436,7 +436,13 @@ now stands are the CI run of record's (README).
     Cf 7.75u puts every fast corner's overshoot above 1.3%: agreement 0.3 to 4.4% at
     tt, ss_hot, ff_cold and ff_hot (scratch runs), 1% settling 62 to 97 ns. The
     recovery from the rails stays open (signoff/pending, erdel_sense_hs:spec:
-    model_recovery): 10% off at tt and ff_cold and 45% at ss_hot with Cf 7.75u, its
-    last exit from a 1% band again sitting on the doublet's tail; the model's T_SAT
-    pair (4 ns at the high rail, 23 ns at the low, measured as on the ground side)
-    gives the high rail's recovery 18 ns short and the low rail's 20 ns long at tt.
+    model_recovery), after three attempts (scratch runs of the model bench, Cf
+    7.75u): (1) the doublet in the signal path, as the model now has it: 2.8 to 44.9%
+    off (ss_hot worst: from the low rail 131 ns against the transistors' 91); (2) the
+    doublet in the feedback instead, so that its state follows OUT at a rail: the
+    settling 1.7 to 2.9% off, the recovery worse, 5.3 to 58% (the low rail 143 ns at
+    ss_hot); (3) the model alone (rails_tb) at ss_hot with T_SAT_L set by hand: 131 ns
+    with the 24.6 ns that model/blocks.sp measures, 82 ns with 10 ns and 84 ns with 0:
+    the low-rail recovery moves 2.5 ns for each ns of T_SAT_L, and the measurement
+    that serves the ground side's NMOS output stage (OUT1's return to where OUT leaves
+    the rail) overstates it for the variant's PMOS stage about twice. Not mended.

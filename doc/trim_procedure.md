@@ -13,7 +13,7 @@ reads the word and blows the fuses. The whole-circuit benches run this sequence
 | VDDL | 1.08 to 1.32 V, valid; RST_N held low while VDDL rises (see the datasheet, power-up) |
 | IBIAS | 10 uA into the pin |
 | VREF | 0.4 V, low impedance (the benches use 50 Ohm) |
-| SNSP, SNSN | shorted together and held at 0 V (the benches: SNSP through 50 Ohm, SNSN through 1 Ohm) |
+| SNSP, SNSN | shorted together and held at 0 V (the benches: SNSP through 50 Ohm, SNSN through 1 Ohm); on the high-side variant (erdel_sense_hs) at V_CM = AVDD, through the same sources as in the application: its network draws 12.7 uA a pin at 3.3 V, and a difference of the two sources' resistance is trimmed in (12.7 uV an Ohm) |
 | OUT | its application load or the tester's 5 pF; nothing else may pull it |
 | FUSE[4:0] | 00000 (a blank part: code 16) |
 | temperature | 27 C: the trim is specified there; the code holds at -40 and 125 C within the rows offset_trimmed_cold and offset_trimmed_hot |
