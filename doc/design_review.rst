@@ -51,16 +51,18 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
      - trim bench prints trim_lsb_mv, trim_span_lo_mv, trim_span_hi_mv beside
        offset_27_mv, all at the sense input; core bench prints the span at the op-amp
        inputs
-     - met: span -13.23 / +12.39 mV or beyond over 30 samples (27 C); core_trim_span 21.6 mV (tt,
+     - met: span -13.14 / +12.31 mV or beyond over 30 samples (27 C); core_trim_span 21.6 mV (tt,
        extracted core) against 20.7 mV
    * - R4
      - Hot drift budget must carry the 27 C residual: (1 + a) r + a V0
      - trim bench: offset_hot_mv and offset_cold_mv over 30 samples with the code
        trimmed at 27 C (same draws); pair and mirror 300 um2; trim_drift_hot and
        trim_drift_cold print a
-     - met: 0.907 mV at 125 C, 0.535 mV at -40 C worst over 30 samples (sample 25
-       reads 0.514 mV at 27 C). The worst of 30 moves whenever the netlists change,
-       because every draw after a changed device changes: 0.818 and 0.479 mV in the
+     - met: 0.955 mV at 125 C, 0.529 mV at -40 C worst over 30 samples (0.631 mV at
+       27 C). The worst of 30 moves whenever the netlists change, because every draw
+       after a changed device changes (here the decks' second macro, expanded and
+       dropped by the .if of benches/levels.spice): 0.907 and 0.535 mV on commit
+       2df269c, 0.818 and 0.479 mV in the
        CI run of commit 24fb906, 0.997 and 0.525 mV in that of commit b8afd3b, 1.091
        and 0.536 mV in that of commit a63ba87 (four leaves drawn), these with all
        seven. The mismatch record over 160 further seeds (doc/montecarlo.md, F5, four
@@ -232,10 +234,10 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
        files (scripts/runtime.tcl)
      - met for the four leaves drawn before (26 min 44 s on commit a63ba87, 157
        run-minutes); with all seven drawn and the trim path's rows added (cmp, sar, the
-       model's rails run): 31 min 4 s on 8 cores, 206 run-minutes (`ci: wall time` of the
-       run of record, commit 2df269c; README, verification time), a minute over the 30
-       minutes aimed at and inside the project's 60. The variant's configuration is not
-       in the table yet: it is not built
+       model's rails run): 31 min 4 s on 8 cores, 206 run-minutes (commit 2df269c);
+       with the high-side variant's configuration: 43 min 24 s, 293 run-minutes, 72 of
+       them the variant's (`ci: wall time` of the run of record, commit 4f4915a;
+       README, verification time), inside the project's 60 minutes
    * - F5
      - A normal fit to absolute offsets understates the tails; the 27 C residual is a
        uniform quantisation; a sample with no offset would drop out
@@ -289,7 +291,8 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
    * - H2
      - The variant's trimmed offset at 125 C keeps -a times each part's untrimmed
        offset (a = +0.27, the pair's 1/gm rising with temperature), and its untrimmed
-       spread (sigma about 2 mV) is four times the ground side's
+       spread (sigma 1.46 mV in the CI run, up to 2.5 mV in other draws) is three to
+       five times the ground side's (0.45 mV)
      - trim bench, 30 samples, row offset_trimmed_hot; three attempts (doc/failures.md
        item 49)
      - open: 1.569 mV worst, 1 of 30 over 1.5 mV, on the variant's schematics

@@ -14,6 +14,12 @@ current-mirror load, with a 5-bit rsil segment array (+-12 mV at the sense input
 engine searches the code on a StrongARM comparator's decisions against VREF, then
 presents the word to fuse.
 
+A second macro, the high-side variant erdel_sense_hs, senses a resistor in the supply
+path of the buck's high-side switch, with SNSP and SNSN at a common mode of 2.0 V to
+AVDD: the same pins, gain, reference, trim and comparator, its own network (39 kOhm
+units), first stage (an NMOS pair) and second stage, judged on their schematics
+(Results, "High-side variant"; doc/datasheet.md, section 8).
+
 ## Block diagram
 
 ```
@@ -72,11 +78,13 @@ between the leaves are not drawn yet: their loads are estimates in the levels ab
 
 Every row of the specification and of the project, from the CI run of record:
 `.ci/run` (`make`, then `make check`, which runs `signoff run` whole on
-signoff/csa_core.toml, signoff/csa_leaves.toml and signoff/erdel_sense.toml) on a
-clean clone of commit 2df269c with an empty HOME, 2026-12-26 (later commits change only
-README.md, doc/ and the doc generators that CI does not run: scripts/records.tcl,
-tables.tcl and crossings.tcl): `92 passed, 0 failed`, exit 0, **31 min 4 s** on this machine's 8
-cores (the run's own `ci: wall time` line; the three signoff runs 30.0 min).
+signoff/csa_core.toml, signoff/csa_leaves.toml, signoff/erdel_sense.toml and
+signoff/erdel_sense_hs.toml) on a clean clone of commit 4f4915a with an empty HOME,
+2026-12-26 (later commits change only README.md, doc/, signoff/pending's reasons, a
+row's description in signoff/erdel_sense/common.toml and a text on
+design/xschem/stage2_hs.sch, whose netlist is unchanged): `95 passed, 0 failed`, exit
+0, **43 min 24 s** on this machine's 8 cores (the run's own `ci: wall time` line; the
+four signoff runs 42.3 min). The high-side variant's rows are in their own table below.
 **All seven leaves are extracted** from their drawn layouts (layout/NAME.tcl; Magic,
 capacitance only) in every bench; the routes between blocks are estimates in the
 levels above; the model's figures come from the real-number model. Corners: tt (3.3 V,
@@ -90,17 +98,17 @@ doc/datasheet.md, section 5.
 |---|---|---|---|---|---|
 | settle_1pct: 1% settling, 20 -> 80 mV step, worst of codes 0/16/31 | <= 120 ns | 71.5 ns | ss_hot | met | extracted leaves |
 | gain: closed-loop gain | 5.00 V/V +-1.5% | 4.987 V/V (4.987 to 4.989) | ff_hot | met | extracted leaves |
-| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate included | <= 1.0 mV | 0.514 mV | tt sample 25 | met | extracted leaves |
-| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.535 mV | tt sample 21 | met | extracted leaves |
-| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 0.907 mV | tt sample 25 | met | extracted leaves |
-| offset_untrimmed (reported) | none | -0.43 to +1.74 mV | tt, 30 samples | reported | extracted leaves |
+| offset_trimmed_27: after trim, comparator mismatch and the decision-noise estimate included | <= 1.0 mV | 0.631 mV | tt sample 14 | met | extracted leaves |
+| offset_trimmed_cold: code trimmed at 27 C, at -40 C | <= 1.5 mV | 0.529 mV | tt sample 8 | met | extracted leaves |
+| offset_trimmed_hot: code trimmed at 27 C, at 125 C | <= 1.5 mV | 0.955 mV | tt sample 11 | met | extracted leaves |
+| offset_untrimmed (reported) | none | -0.41 to +1.50 mV | tt, 30 samples | reported | extracted leaves |
 | phase_margin: worst of codes 0/16/31, comparator in reset and latched | >= 55 deg | 70.9 deg | ff_hot | met | extracted leaves |
 | supply_current: AVDD, trim idle | <= 1.4 mA | 1.046 mA | tt | met | extracted leaves |
 | trim_completes: whole circuit, search through the engine | >= 1 | 1 | every corner | met | extracted leaves |
 | ramp_error_typical: 1 MHz 20-80 mV ramp | <= 2% | 0.062% | tt | met | extracted leaves |
 | ramp_error: the same at every corner | <= 3% | 0.068% | ff_cold | met | extracted leaves |
 | ramp_fit_delay: best-fit delay of the ramp | <= 30 ns | 19.6 ns | ff_wcs_cold | met | extracted leaves |
-| model_agreement: model against transistors on 1% settling, largest of codes 0/16/31 | <= 10% | 4.9% | ff_hot | met | model and extracted leaves |
+| model_agreement: model against transistors on 1% settling, largest of codes 0/16/31 | <= 10% | 4.7% | ff_hot | met | model and extracted leaves |
 | logic_bench: failed checks of the engine's bench around the model | 0 | 0 of 332 | | met | RTL, model |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | met | RTL |
 | flow_routed: routing violations, sg13g2_stdcell | 0 | 0 | | met | OpenROAD flow |
@@ -119,8 +127,8 @@ comparator kickback at OUT 0.175 mV worst (ff_wcs_cold; limit 0.25 mV, R1) and 0
 mV over the mismatch set (0.116 and 0.081 mV on commit a63ba87 with the comparator
 and the shifters as schematics, and 0.103 mV worst in `make schematic` on the same
 code as this run: the rise comes with the drawn trim path, and was not traced further);
-input-pair headroom 327 mV worst (ss_hot; R5); trim transfer at 27 C over the mismatch set: code 0 at -13.23 mV
-or beyond, code 31 at +12.39 mV or beyond, steps 0.795 to 0.873 mV; the model's own
+input-pair headroom 327 mV worst (ss_hot; R5); trim transfer at 27 C over the mismatch set: code 0 at -13.14 mV
+or beyond, code 31 at +12.31 mV or beyond, steps 0.786 to 0.875 mV; the model's own
 settling 71.7 ns worst (ss_hot); the model at the rails (rows model_recovery and
 model_swing): its recovery from each rail (SNSP 0.8 V for 100 ns, -0.1 V for 400 ns,
 each back to 50 mV; time to within 1% of the way from the rail) within 2.0 to 8.8% of
@@ -136,10 +144,13 @@ with the bench's sources), PSRR 80.7 dB at 100 kHz and 61.0 dB at 1 MHz worst, C
 most, ss_hot) to +483 mV (at least, ff_hot), idle VDDL current 0.3 nA.
 
 The worst trimmed offsets of the 30 fixed samples moved against the run before
-(0.699 / 0.536 / 1.091 mV on commit a63ba87, with cmp_strongarm, ls_up and ls_dn as
-schematics): every mismatch draw after a changed device changes, and drawing the
-comparator and the shifters changed the netlists; the untrimmed spread stayed at
-sigma 0.59 mV (mean +0.74 mV). The mismatch record over 160 further parts,
+(0.514 / 0.535 / 0.907 mV on commit 2df269c; 0.699 / 0.536 / 1.091 mV on a63ba87,
+with cmp_strongarm, ls_up and ls_dn as schematics) with no change to the ground
+side's circuit: the decks now expand both macros (ngspice expands both branches of
+the .if in benches/levels.spice before it drops one), the dropped branch's devices
+take mismatch draws too, and every draw after a changed device changes; the
+untrimmed spread reads sigma 0.45 mV (mean +0.61 mV) against 0.59 mV (+0.74 mV)
+before. The mismatch record over 160 further parts,
 doc/montecarlo.md (`make montecarlo`, outside CI), is from commit 1f9d35c, when
 cmp_strongarm, ls_up and ls_dn were still schematics: 100 parts at tt and 30 at each
 of the ss and ff process corners, none beyond a limit: worst 0.68 mV at 27 C (ff),
@@ -178,11 +189,19 @@ signoff/erdel_sense.toml: **SIGNOFF PASS** (every check passed; faults: 3 of 3
 caught). signoff/csa_leaves.toml: **SIGNOFF PASS** (every row of the six leaves met
 with every leaf of each bench drawn; faults 3 of 3). signoff/csa_core.toml: SIGNOFF
 OPEN, only on the six rule rows above, which signoff cannot read from a command that
-measures a GDS. Crossing corners outside CI: doc/crossings.md (`make crossings` on
-commit 8ad4278, whose netlists, benches and configurations are those of 2df269c):
-gain, loop, settle and top at five crossing corners with every leaf drawn, 50 rows,
-none missed (worst: settle 69.2 ns at ff_wcs_hot, phase margin 71.9 deg at
-ss_bcs_hot, fit delay 21.8 ns at fs_hot, kick 0.118 mV at sf_cold).
+measures a GDS. signoff/erdel_sense_hs.toml: SIGNOFF OPEN, on its two pending rows
+(offset_trimmed_hot and model_recovery, table below). Crossings outside CI:
+doc/crossings.md (`make crossings` on commit 3f0d615, whose netlists, benches and
+configurations are those of 4f4915a): 163 rows, no binding row missed, no run failed.
+The ground-side macro at five crossing corners with every leaf drawn (worst: settle
+69.2 ns at ff_wcs_hot, phase margin 71.9 deg at ss_bcs_hot, fit delay 21.8 ns at
+fs_hot, kick 0.118 mV at sf_cold); the high-side variant at the same five corners
+(settle 97.6 ns at fs_hot, phase margin 69.8 deg at ss_bcs_hot, kick 0.177 mV at
+sf_cold, and the ramp's fit delay at its 30 ns bound at ff_wcs_hot, where the ramp
+error after that delay reads 0.073%), and at V_CM = 2.0 V and AVDD - 0.3 V at the six
+corners of its sign-off (settle 96.2 and 96.3 ns at ff_hot, phase margin 68.8 deg);
+the only rows missed are the stretch row settle_1pct_80ns (the variant, 88 to 98 ns at
+ten of those runs).
 
 ### High-side variant (erdel_sense_hs)
 
@@ -245,17 +264,21 @@ Reported with no limit: noise 34.9 to 51.1 nV/rtHz at 100 kHz (the 39 kOhm netwo
 own), PSRR 57.5 dB at 100 kHz and 39.4 dB at 1 MHz worst (ss_hot), CMRR 63.3 dB worst
 (ss_hot), linear input -36 mV (at most) to +449 mV (at least). At V_CM = 2.0 V and
 AVDD - 0.3 V (doc/crossings.md, `make crossings`, outside CI) the variant's gain, loop
-and settling rows hold at the six corners, and a part trimmed at V_CM = AVDD moves by
-at most 0.89 mV at 27 C over 30 samples (the network's ratio error times the change of
-V_CM - VREF); the process crossings at V_CM = AVDD are there too.
+and settling rows hold at the six corners, and a part trimmed at V_CM = AVDD reads at
+27 C -0.81 to +1.30 mV at V_CM = 2.0 V and -0.31 to +0.67 mV at AVDD - 0.3 V over 30
+samples, at most 0.89 mV from its trimmed offset at AVDD (the network's ratio error
+times the change of V_CM - VREF, and the input current's terms); the process
+crossings at V_CM = AVDD are there too.
 
 ### Verification time
 
 Run-minutes of the CI run of record, configuration by configuration and bench by
-bench, from the run's own files (`tclsh scripts/runtime.tcl` on its three run
+bench, from the run's own files (`tclsh scripts/runtime.tcl` on its four run
 folders: a run's minutes are its folder's last write less its command's start, with
-eight runs sharing the machine). Against 240 run-minutes (30 minutes on 8 cores); a
-2-core machine needs about 105 minutes for the same.
+eight runs sharing the machine). Six scratch runs of the model bench (doc/failures.md
+item 50, attempt 2) shared the machine during the csa_leaves run and the first
+minutes of erdel_sense's, which lengthened those runs. Against 480 run-minutes (60
+minutes on 8 cores); a 2-core machine needs about 150 minutes for the same.
 
 | configuration | bench or check | runs | run-minutes | longest run (min) | wall (min) |
 |---|---|---|---|---|---|
@@ -264,58 +287,63 @@ eight runs sharing the machine). Against 240 run-minutes (30 minutes on 8 cores)
 | csa_core | check drc | | | | 0.1 |
 | csa_core | check lvs | | | | 0.1 |
 | csa_core | check pex | | | | 0.1 |
-| csa_core | check spec | | | | 0.1 |
+| csa_core | check spec | | | | 0.2 |
 | csa_core | check faults | | | | 0.1 |
-| csa_core | benches in all | | 0.3 | | |
-| csa_leaves | bench cmp | 5 | 10.0 | 2.1 | |
-| csa_leaves | bench gain | 5 | 0.8 | 0.2 | |
-| csa_leaves | bench loop | 5 | 4.3 | 1.0 | |
+| csa_core | benches in all | | 0.4 | | |
+| csa_leaves | bench cmp | 5 | 15.5 | 3.3 | |
+| csa_leaves | bench gain | 5 | 1.3 | 0.4 | |
+| csa_leaves | bench loop | 5 | 8.1 | 1.9 | |
 | csa_leaves | bench netmatch | 5 | 0.0 | 0.0 | |
-| csa_leaves | bench sar | 5 | 9.6 | 2.2 | |
-| csa_leaves | bench supply | 1 | 0.1 | 0.1 | |
+| csa_leaves | bench sar | 5 | 11.5 | 2.6 | |
+| csa_leaves | bench supply | 1 | 0.3 | 0.3 | |
 | csa_leaves | fault gain_net_unit_long: bench netmatch | 5 | 0.0 | 0.0 | |
 | csa_leaves | check drc | | | | 0.2 |
 | csa_leaves | check lvs | | | | 0.1 |
 | csa_leaves | check pex | | | | 0.1 |
-| csa_leaves | check spec | | | | 4.2 |
+| csa_leaves | check spec | | | | 5.7 |
 | csa_leaves | check faults | | | | 0.1 |
-| csa_leaves | benches in all | | 24.9 | | |
-| erdel_sense | bench char | 6 | 1.8 | 0.3 | |
-| erdel_sense | bench flow | 1 | 4.3 | 4.3 | |
-| erdel_sense | bench gain | 6 | 1.0 | 0.2 | |
+| csa_leaves | benches in all | | 36.8 | | |
+| erdel_sense | bench char | 6 | 1.7 | 0.3 | |
+| erdel_sense | bench flow | 1 | 4.6 | 4.6 | |
+| erdel_sense | bench gain | 6 | 1.1 | 0.3 | |
 | erdel_sense | bench logic | 1 | 2.1 | 2.1 | |
-| erdel_sense | bench loop | 6 | 4.5 | 0.9 | |
-| erdel_sense | bench model | 6 | 23.4 | 4.1 | |
-| erdel_sense | bench pwrup | 6 | 28.8 | 5.1 | |
-| erdel_sense | bench settle | 6 | 10.0 | 1.8 | |
-| erdel_sense | bench slew | 6 | 5.4 | 0.9 | |
-| erdel_sense | bench supply | 1 | 0.1 | 0.1 | |
-| erdel_sense | bench top | 6 | 19.9 | 3.6 | |
-| erdel_sense | bench trim | 30 | 72.7 | 2.8 | |
-| erdel_sense | fault csa_analog_out_load_unit: bench loop | 6 | 4.3 | 0.8 | |
-| erdel_sense | fault csa_analog_sense_swap: bench gain | 6 | 0.9 | 0.2 | |
-| erdel_sense | fault trim_engine_word_last_bit: bench logic | 1 | 1.8 | 1.8 | |
-| erdel_sense | check spec | | | | 23.0 |
-| erdel_sense | check faults | | | | 2.4 |
-| erdel_sense | benches in all | | 181.0 | | |
-| all | benches in all | | 206.3 | | |
+| erdel_sense | bench loop | 6 | 4.9 | 1.0 | |
+| erdel_sense | bench model | 6 | 25.8 | 4.7 | |
+| erdel_sense | bench pwrup | 6 | 28.9 | 5.1 | |
+| erdel_sense | bench settle | 6 | 10.0 | 1.7 | |
+| erdel_sense | bench slew | 6 | 5.7 | 1.0 | |
+| erdel_sense | bench supply | 1 | 0.2 | 0.2 | |
+| erdel_sense | bench top | 6 | 21.1 | 3.8 | |
+| erdel_sense | bench trim | 30 | 69.6 | 2.6 | |
+| erdel_sense | fault csa_analog_out_load_unit: bench loop | 6 | 5.2 | 1.0 | |
+| erdel_sense | fault csa_analog_sense_swap: bench gain | 6 | 1.1 | 0.2 | |
+| erdel_sense | fault trim_engine_word_last_bit: bench logic | 1 | 2.1 | 2.1 | |
+| erdel_sense | check spec | | | | 23.3 |
+| erdel_sense | check faults | | | | 2.8 |
+| erdel_sense | benches in all | | 184.2 | | |
+| erdel_sense_hs | bench char | 6 | 0.7 | 0.1 | |
+| erdel_sense_hs | bench gain | 6 | 0.4 | 0.1 | |
+| erdel_sense_hs | bench loop | 6 | 1.7 | 0.3 | |
+| erdel_sense_hs | bench model | 6 | 8.8 | 1.6 | |
+| erdel_sense_hs | bench pwrup | 6 | 13.0 | 2.4 | |
+| erdel_sense_hs | bench settle | 6 | 4.1 | 0.8 | |
+| erdel_sense_hs | bench slew | 6 | 1.9 | 0.3 | |
+| erdel_sense_hs | bench supply | 1 | 0.1 | 0.1 | |
+| erdel_sense_hs | bench top | 6 | 8.4 | 1.5 | |
+| erdel_sense_hs | bench trim | 30 | 32.8 | 1.3 | |
+| erdel_sense_hs | check spec | | | | 10.0 |
+| erdel_sense_hs | benches in all | | 72.0 | | |
+| all | benches in all | | 293.4 | | |
 
-CI took **31 min 4 s**, a minute over the 30 minutes that this work aimed at (still
-inside the 60 minutes the project holds CI to). The run before it, on commit fe42928
-with the same benches but the OUT-load fault aimed at the settle bench, took 31 min
-52 s with the benches about 12% faster (trim 61.6 run-minutes against 72.7 here: the
-machine varies); the first run with every leaf drawn, on commit 0837e72, took 39 min
-21 s. What the drawn trim path and its rows added: the sar and cmp benches of
-csa_leaves (about 20 run-minutes; a decision every 100 ns in place of 200 ns halved
-the cmp deck's transient, with equal thresholds, but not its run-minutes), the rails
-run in the model bench (its blocks deck now runs the rails transient in place of the
-1 V step the model no longer uses, and the rails deck lost its dead time, with equal
-figures), and the drawn comparator and shifters in every deck. The planted OUT-load
-fault moved from the model bench to the loop bench, the shortest whose row catches it
-(12.0 to 2.4 minutes of faults' wall time). In the run's own files signoff started
-the benches in the order their rows first name them, not in the order the
-configurations list them (longest first since commit 2df269c), so that listing
-changed nothing.
+CI took **43 min 24 s**, inside the 60 minutes the project holds CI to. The
+high-side variant's configuration added 72 run-minutes and 10.0 minutes of wall time:
+its three own leaves are schematics, cheaper to simulate than extractions, and its
+flow and logic benches do not run (no row of its limits names them). The ground
+side's configuration took 26.2 minutes (its rows 23.3, its faults 2.8), against 25.4
+(23.0 and 2.4) in the run of record before, commit 2df269c, which took 31 min 4 s with
+three configurations; csa_leaves took 5.8 minutes against 4.2, lengthened by the
+scratch runs named above. doc/verification_time.md, section "The high-side variant
+added", has the runs before this one.
 
 No bench was shortened by judging less: the trim bench's 27 C transfer is one DC
 sweep, its -40 and 125 C figures need codes 0, 31 and the trimmed code only, and its

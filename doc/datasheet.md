@@ -7,13 +7,14 @@ peak-current loop of a 1 MHz buck controller; 1% settling in 71.5 ns worst case
 offset trimmed to 1.0 mV at 27 C by a 5-bit fuse code that unbalances the degeneration
 resistors of the first stage's mirror load.
 
-Every figure below names the run that made it and whether it comes from the
-schematic, the extracted leaves or the model. "Extracted leaves": all seven leaves
+Section 8 is the high-side variant (erdel_sense_hs), the same amplifier for a sense
+resistor at a common mode of 2.0 V to AVDD. Every figure below names the run that made
+it and whether it comes from the schematic, the extracted leaves or the model. "Extracted leaves": all seven leaves
 (csa_core, gain_net, stage2, bias_dist, cmp_strongarm, ls_up, ls_dn) extracted from
 their drawn layouts (capacitance only), the routes between blocks estimated in the
 levels above. Sizes and design values (R, Cf, Cc,
 currents) are the schematics'; a simulated figure in sections 1 to 4 comes from the
-CI run of record (`make check` on commit 2df269c, extracted leaves) unless it names
+CI run of record (`make check` on commit 4f4915a, extracted leaves) unless it names
 another run.
 
 ## 1. Design
@@ -193,24 +194,24 @@ ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C); VDDL 1.2 / 1.08 / 1.08 / 1
 ### Extracted leaves
 
 Every leaf extracted from its drawn layout (capacitance only), the routes between
-blocks estimated in the levels above: `make check` (the CI run) on commit 2df269c,
+blocks estimated in the levels above: `make check` (the CI run) on commit 4f4915a,
 six corners (the trim rows: 30 mismatch samples at tt).
 
 | parameter | figure | min | typical | max | limit | unit | status |
 |---|---|---|---|---|---|---|---|
 | 1% settling after a 20 to 80 mV input step (extracted core) | settle.settle_ns (6 values) | 40.17 | 54.11 | 71.52 | <= 120 | ns | met |
 | closed-loop gain, 5.00 V/V within 1.5% (extracted core) | gain.gain_vv (6 values) | 4.987 | 4.988 | 4.989 | >= 4.925, <= 5.075 | V/V | met |
-| input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv (30 values) | 0.0659 | 0.2736 | 0.5141 | <= 1.0 | mV | met |
-| input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv (30 values) | 0.0439 | 0.2796 | 0.5347 | <= 1.5 | mV | met |
-| input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv (30 values) | 0.0653 | 0.3384 | 0.907 | <= 1.5 | mV | met |
-| input offset before trim (reported, no limit) | trim.offset_untrimmed_mv (30 values) | -0.4335 | 0.8304 | 1.745 | none | mV | reported |
+| input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv (30 values) | 0.0476 | 0.2824 | 0.631 | <= 1.0 | mV | met |
+| input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv (30 values) | 0.0431 | 0.196 | 0.5292 | <= 1.5 | mV | met |
+| input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv (30 values) | 0.0953 | 0.4476 | 0.9548 | <= 1.5 | mV | met |
+| input offset before trim (reported, no limit) | trim.offset_untrimmed_mv (30 values) | -0.4051 | 0.5968 | 1.503 | none | mV | reported |
 | phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 70.9 | 77.84 | 83.59 | >= 55 | deg | met |
 | analog supply current with trim idle | supply.iavdd_ma (tt) | 1.046 | 1.046 | 1.046 | <= 1.4 | mA | met |
 | whole circuit on transistors: the trim search completes | top.trim_done (6 values) | 1 | 1 | 1 | >= 1 |  | met |
 | 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0615 | 0.0615 | 0.0615 | <= 2.0 | % | met |
 | 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.0507 | 0.0615 | 0.0683 | <= 3.0 | % | met |
 | best-fit delay of the reproduced ramp | top.fit_delay_ns (6 values) | 12.9 | 17.9 | 19.6 | <= 30 | ns | met |
-| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 1.008 | 1.18 | 4.883 | <= 10 | % | met |
+| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 1.008 | 1.18 | 4.734 | <= 10 | % | met |
 | failed checks of the trim engine's self-checking bench | logic.failures (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | outputs unknown after reset, in Icarus | logic.reset_unknowns (tt) | 0 | 0 | 0 | <= 0 |  | met |
 | routing violations of the trim engine in the sg13g2_stdcell flow | flow.route_violations (tt) | 0 | 0 | 0 | <= 0 |  | met |
@@ -221,7 +222,7 @@ six corners (the trim rows: 30 mismatch samples at tt).
 | stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 40.17 | 54.11 | 71.52 | <= 80 | ns | met (stretch) |
 | stretch: output slew rate | slew.slew_vus (6 values) | 28.92 | 38.68 | 51.07 | >= 20 | V/us | met (stretch) |
 | R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.1048 | 0.1381 | 0.1746 | <= 0.25 | mV | met |
-| R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327 | 476 | 590.1 | >= 0 | mV | met |
+| R5: input pair V_SD (V_DS on the high side) minus V_DSsat with the inputs at the common mode (0 V; V_CM = AVDD on the high side) | gain.pair_vsd_margin_mv (6 values) | 327 | 476.3 | 590.1 | >= 0 | mV | met |
 | the model against the transistors on the recovery from each rail (SNSP 0.8 V for 100 ns, past V_OH; -0.1 V for 400 ns, below V_OL): time to within 1% of the way from the rail, the larger error of the two | model.recovery_err_pct (6 values) | 2.002 | 3.863 | 8.804 | <= 10 | % | met |
 | how far any state of the model that stage 2 passes on leaves V_OL..V_OH in the rails run (0: none) | model.swing_excess_mv (6 values) | 0 | 0 | 0 | <= 0 | mV | met |
 | the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 40.25 | 54.1 | 71.65 | <= 120 | ns | met |
@@ -241,11 +242,11 @@ six corners (the trim rows: 30 mismatch samples at tt).
 | OUT at the lowest linear input (reported) | char.vout_min_v (6 values) | 0.1283 | 0.1481 | 0.1863 | none | V | reported |
 | OUT at the highest linear input (reported) | char.vout_max_v (6 values) | 2.813 | 3.145 | 3.462 | none | V | reported |
 | VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.000307 | 0.000307 | 0.000307 | none | uA | reported |
-| R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv (30 values) | 0.1366 | 0.1384 | 0.1397 | <= 0.25 | mV | met |
-| second review, case 2: correction at code 0 reaches -12 mV (sense input, 27 C) | trim.trim_span_lo_mv (30 values) | -13.75 | -13.43 | -13.23 | <= -12.0 | mV | met |
-| second review, case 2: correction at code 31 reaches +12 mV (sense input, 27 C) | trim.trim_span_hi_mv (30 values) | 12.39 | 12.6 | 12.88 | >= 12.0 | mV | met |
-| second review, case 2: smallest step of the 32-code transfer, 0.8 mV - 1/4 LSB | trim.trim_step_min_mv (30 values) | 0.7946 | 0.8231 | 0.8501 | >= 0.6 | mV | met |
-| second review, case 2: largest step of the 32-code transfer, 0.8 mV + 1/4 LSB | trim.trim_step_max_mv (30 values) | 0.8332 | 0.8486 | 0.8728 | <= 1.0 | mV | met |
+| R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv (30 values) | 0.1364 | 0.1381 | 0.1402 | <= 0.25 | mV | met |
+| second review, case 2: correction at code 0 reaches -12 mV (sense input, 27 C) | trim.trim_span_lo_mv (30 values) | -13.93 | -13.38 | -13.14 | <= -12.0 | mV | met |
+| second review, case 2: correction at code 31 reaches +12 mV (sense input, 27 C) | trim.trim_span_hi_mv (30 values) | 12.31 | 12.54 | 13.06 | >= 12.0 | mV | met |
+| second review, case 2: smallest step of the 32-code transfer, 0.8 mV - 1/4 LSB | trim.trim_step_min_mv (30 values) | 0.7858 | 0.8218 | 0.8514 | >= 0.6 | mV | met |
+| second review, case 2: largest step of the 32-code transfer, 0.8 mV + 1/4 LSB | trim.trim_step_max_mv (30 values) | 0.8304 | 0.8453 | 0.8753 | <= 1.0 | mV | met |
 
 ### Schematic
 
@@ -279,7 +280,7 @@ its rows read 'not run on this source'.
 | stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 38.77 | 53.09 | 71.15 | <= 80 | ns | met (stretch) |
 | stretch: output slew rate | slew.slew_vus (6 values) | 28.76 | 38.34 | 50.8 | >= 20 | V/us | met (stretch) |
 | R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.06381 | 0.08206 | 0.1032 | <= 0.25 | mV | met |
-| R5: input pair V_SD minus V_DSsat with the inputs at 0 V | gain.pair_vsd_margin_mv (6 values) | 327.1 | 476.2 | 590.1 | >= 0 | mV | met |
+| R5: input pair V_SD (V_DS on the high side) minus V_DSsat with the inputs at the common mode (0 V; V_CM = AVDD on the high side) | gain.pair_vsd_margin_mv (6 values) | 327.1 | 476.2 | 590.1 | >= 0 | mV | met |
 | the model against the transistors on the recovery from each rail (SNSP 0.8 V for 100 ns, past V_OH; -0.1 V for 400 ns, below V_OL): time to within 1% of the way from the rail, the larger error of the two | model.recovery_err_pct (6 values) | 1.568 | 2.725 | 9.978 | <= 10 | % | met |
 | how far any state of the model that stage 2 passes on leaves V_OL..V_OH in the rails run (0: none) | model.swing_excess_mv (6 values) | 0 | 0 | 0 | <= 0 | mV | met |
 | the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 38.45 | 52.9 | 71.15 | <= 120 | ns | met |
@@ -310,16 +311,16 @@ its rows read 'not run on this source'.
 The real-number model (model/csa_model.sv) with its parameters from the block
 simulations of the model bench at each corner (extracted leaves), against the
 transistors' settling, worst of codes 0, 16 and 31, and their recovery from each
-rail: `make check` on commit 2df269c.
+rail: `make check` on commit 4f4915a.
 
-| corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | SR rise (V/us) | SR fall (V/us) | T_SAT low (ns) | T_SAT high (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.988 | 19.02 | 19.19 | 81.08 | 7.208 | 85.65 | 129 | 12.23 | 16.11 |
-| ss_hot | 4.989 | 13.92 | 13.94 | 83.2 | 8.908 | 77.2 | 102.9 | 11.31 | 19.89 |
-| ss_cold | 4.989 | 19.55 | 21.65 | 86.76 | 8.647 | 80.35 | 120.2 | 11.6 | 18.14 |
-| ff_cold | 4.987 | 24.83 | 24.51 | 77.09 | 5.777 | 93.6 | 156.5 | 12.91 | 12.72 |
-| ff_hot | 4.987 | 17.5 | 16.29 | 74.22 | 5.949 | 86.47 | 127.7 | 10.21 | 15.14 |
-| ff_wcs_cold | 4.989 | 20.62 | 22.69 | 86.02 | 8.647 | 84.29 | 127.7 | 14.89 | 14.83 |
+| corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | R_D | tau_d (ns) | SR rise (V/us) | SR fall (V/us) | T_SAT low (ns) | T_SAT high (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.988 | 19.02 | 19.19 | 81.08 | 7.208 | 1 | 3.777 | 85.65 | 129 | 12.23 | 16.11 |
+| ss_hot | 4.989 | 13.92 | 13.94 | 83.2 | 8.908 | 1 | 5.158 | 77.2 | 102.9 | 11.31 | 19.89 |
+| ss_cold | 4.989 | 19.55 | 21.65 | 86.76 | 8.647 | 1 | 2.312 | 80.35 | 120.2 | 11.6 | 18.14 |
+| ff_cold | 4.987 | 24.83 | 24.51 | 77.09 | 5.777 | 1 | 3.375 | 93.6 | 156.5 | 12.91 | 12.72 |
+| ff_hot | 4.987 | 17.5 | 16.29 | 74.22 | 5.949 | 1.003 | 6.08 | 86.47 | 127.7 | 10.21 | 15.14 |
+| ff_wcs_cold | 4.989 | 20.62 | 22.69 | 86.02 | 8.647 | 1 | 3.119 | 84.29 | 127.7 | 14.89 | 14.83 |
 
 | corner | settle, model (ns) | settle, transistors (ns) | difference (%) | recovery from high, model (ns) | transistors (ns) | recovery from low, model (ns) | transistors (ns) | larger difference (%) | swing excess (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -327,7 +328,7 @@ rail: `make check` on commit 2df269c.
 | ss_hot | 71.65 | 71.53 | 1.008 | 84.75 | 84.45 | 78.15 | 76.62 | 2.002 | 0 |
 | ss_cold | 63.35 | 63.09 | 3.104 | 75.4 | 78.75 | 69.25 | 70.32 | 4.256 | 0 |
 | ff_cold | 40.25 | 40.17 | 1.371 | 48.3 | 51.67 | 46.6 | 47.61 | 6.52 | 0 |
-| ff_hot | 43.75 | 43.52 | 4.883 | 55.85 | 51.33 | 49.3 | 45.85 | 8.804 | 0 |
+| ff_hot | 43.7 | 43.52 | 4.734 | 55.85 | 51.33 | 49.3 | 45.85 | 8.804 | 0 |
 | ff_wcs_cold | 61.45 | 61.25 | 3.562 | 69.25 | 74.63 | 70.4 | 71.26 | 7.209 | 0 |
 
 <!-- tables: end -->
@@ -389,7 +390,8 @@ network adds 0.20 mV (its ratio mismatch moves the VREF/6 point that the two inp
 compare); and the draws with every device on spread 1.2 times the groups' root sum
 square, within what 100 draws resolve for two independent sets (the kit's draws are
 not the same device by device when other devices are switched off). With the leaves
-extracted, the trim bench's 30 samples read 0.59 mV (run named in the table above);
+extracted, the trim bench's 30 samples read 0.45 mV (run named in the table above;
+0.59 mV on commit 2df269c, whose draws differ: doc/design_review.rst, R4);
 the mismatch record (doc/montecarlo.md, `make montecarlo`: 100 further seeds at tt and
 30 at each of the ss and ff process corners) reads 0.53 mV over its 100 tt parts.
 
@@ -554,14 +556,113 @@ the samples' hot offsets (doc/failures.md item 49), which is the 0.17 mV source 
 and 0.1 mV of OUT1 - DA drift; the slope of the hot offset against each part's
 untrimmed offset is -0.27, i.e. -a: every contributor whose offset holds with
 temperature (the pair's thresholds, the network's ratio) leaves -a times itself at
-125 C, and the variant's untrimmed spread (sigma about 2 mV, four times the ground
-side's) makes that the largest term. Row offset_trimmed_hot is missed (1 of 30 parts
+125 C, and the variant's untrimmed spread (sigma 1.46 mV over the CI run's 30
+samples and 1.8 to 2.5 mV over other draws, three to five times the ground side's
+0.45 mV in the same run) makes that the largest term. Row offset_trimmed_hot is missed (1 of 30 parts
 over 1.5 mV; signoff/pending); the 27 and -40 C rows are met.
 
 <!-- tables hs: begin -->
+<!-- generated by scripts/tables.tcl from the run named below; do not edit by hand -->
+
+#### Rows
+
+The variant's own leaves (gain_net_hs, csa_core_hs, stage2_hs) as drawn in xschem,
+the ground side's comparator, shifters and bias extracted from their layouts, the
+routes between blocks estimated in the levels above, sense inputs at V_CM = AVDD:
+`make check` (the CI run) on commit 4f4915a, signoff/erdel_sense_hs.toml, six
+corners (the trim rows: 30 mismatch samples at tt).
+
+| parameter | figure | min | typical | max | limit | unit | status |
+|---|---|---|---|---|---|---|---|
+| 1% settling after a 20 to 80 mV input step (sense inputs at V_CM = AVDD) | settle.settle_ns (6 values) | 61.69 | 61.69 | 96.51 | <= 120 | ns | met |
+| closed-loop gain, 5.00 V/V within 1.5% (sense inputs at V_CM = AVDD) | gain.gain_vv (6 values) | 4.991 | 4.992 | 4.994 | >= 4.925, <= 5.075 | V/V | met |
+| input offset after trim at 27 C, comparator mismatch included | trim.offset_27_mv (30 values) | 0.1156 | 0.2886 | 0.6961 | <= 1.0 | mV | met |
+| input offset at -40 C with the code trimmed at 27 C | trim.offset_cold_mv (30 values) | 0.1048 | 0.2091 | 0.8185 | <= 1.5 | mV | met |
+| input offset at 125 C with the code trimmed at 27 C | trim.offset_hot_mv (30 values) | 0.2089 | 0.6483 | 1.569 | <= 1.5 | mV | missed (pending) |
+| input offset before trim (reported, no limit) | trim.offset_untrimmed_mv (30 values) | -2.713 | 0.04405 | 2.538 | none | mV | reported |
+| phase margin of the gain-of-5 loop | loop.pm_deg (6 values) | 68.91 | 75.55 | 81.22 | >= 55 | deg | met |
+| analog supply current with trim idle | supply.iavdd_ma (tt) | 1.046 | 1.046 | 1.046 | <= 1.4 | mA | met |
+| whole circuit on transistors: the trim search completes | top.trim_done (6 values) | 1 | 1 | 1 | >= 1 |  | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, typical | top.ramp_err_pct (tt) | 0.0573 | 0.0573 | 0.0573 | <= 2.0 | % | met |
+| 1 MHz 20-80 mV ramp reproduced, error in % of the 400 mV swing, every corner | top.ramp_err_pct (6 values) | 0.0448 | 0.0573 | 0.0615 | <= 3.0 | % | met |
+| best-fit delay of the reproduced ramp | top.fit_delay_ns (6 values) | 19.2 | 22.1 | 26 | <= 30 | ns | met |
+| real-number model against transistors on 1% settling time | model.settle_err_pct (6 values) | 0.338 | 0.338 | 4.466 | <= 10 | % | met |
+| stretch: 1% settling within 80 ns | settle.settle_ns (6 values) | 61.69 | 61.69 | 96.51 | <= 80 | ns | missed (stretch) |
+| stretch: output slew rate | slew.slew_vus (6 values) | 20.02 | 26.39 | 34.16 | >= 20 | V/us | met (stretch) |
+| R1: comparator kickback, change of OUT - VREF at the decision of bit 0, at OUT, whole circuit | top.kick_mv (6 values) | 0.1256 | 0.1792 | 0.246 | <= 0.25 | mV | met |
+| R5: input pair V_SD (V_DS on the high side) minus V_DSsat with the inputs at the common mode (0 V; V_CM = AVDD on the high side) | gain.pair_vsd_margin_mv (6 values) | 379.5 | 510.1 | 624.8 | >= 0 | mV | met |
+| the model against the transistors on the recovery from each rail (SNSP 0.8 V for 100 ns, past V_OH; -0.1 V for 400 ns, below V_OL): time to within 1% of the way from the rail, the larger error of the two | model.recovery_err_pct (6 values) | 2.766 | 10 | 44.88 | <= 10 | % | missed (pending) |
+| how far any state of the model that stage 2 passes on leaves V_OL..V_OH in the rails run (0: none) | model.swing_excess_mv (6 values) | 0 | 0 | 0 | <= 0 | mV | met |
+| the model's 1% settling, 20 to 80 mV, worst of codes 0, 16, 31, at the settling row's limit | model.settle_ns_model (6 values) | 61.9 | 61.9 | 92.2 | <= 120 | ns | met |
+| D6, E5: the fuse code at the trim switches after power-up in either order and after an aborted search, from random flop states | pwrup.code_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
+| E5: the comparator clock low wherever TRIM_EN is low, also after aborting with it high | pwrup.ck_err (6 values) | 0 | 0 | 0 | <= 0 |  | met |
+| D6: what power-up or an abort leaves in OUT, against the same part powered from t = 0 | pwrup.out_shift_mv (6 values) | 0 | 0 | 0 | <= 0.05 | mV | met |
+| D6: AVDD current while VDDL is absent, within the supply row's bound | pwrup.iavdd_pre_ua_a (6 values) | 1014 | 1039 | 1069 | <= 1400 | uA | met |
+| input-referred noise density at 100 kHz, an estimate from .noise with the bench's sources (reported) | char.noise_100k_nv (6 values) | 34.91 | 41.86 | 51.11 | none | nV/rtHz | reported |
+| input-referred noise density at 1 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_1m_nv (6 values) | 33.51 | 40.26 | 49.22 | none | nV/rtHz | reported |
+| input-referred noise integrated from 10 Hz to 10 MHz, an estimate from .noise with the bench's sources (reported) | char.noise_rms_uv (6 values) | 107.7 | 130.5 | 161.4 | none | uV | reported |
+| supply rejection at 100 kHz, input-referred (reported) | char.psrr_100k_db (6 values) | 57.48 | 62.04 | 64.87 | none | dB | reported |
+| supply rejection at 1 MHz, input-referred (reported) | char.psrr_1m_db (6 values) | 39.37 | 42.4 | 44.93 | none | dB | reported |
+| common-mode rejection at 100 kHz with the bench's 50 Ohm / 1 Ohm sources (reported) | char.cmrr_100k_db (6 values) | 63.33 | 73.89 | 86.94 | none | dB | reported |
+| common-mode rejection at 1 MHz with the bench's sources (reported) | char.cmrr_1m_db (6 values) | 63.63 | 74 | 83 | none | dB | reported |
+| lowest SNSP with the incremental gain within 1% (reported) | char.vin_min_mv (6 values) | -47.81 | -43.35 | -36.18 | none | mV | reported |
+| highest SNSP with the incremental gain within 1% (reported) | char.vin_max_mv (6 values) | 448.5 | 516.5 | 583.7 | none | mV | reported |
+| OUT at the lowest linear input (reported) | char.vout_min_v (6 values) | 0.1639 | 0.185 | 0.2233 | none | V | reported |
+| OUT at the highest linear input (reported) | char.vout_max_v (6 values) | 2.641 | 2.978 | 3.315 | none | V | reported |
+| VDDL current with the trim idle (reported) | supply.ivddl_ua (tt) | 0.000307 | 0.000307 | 0.000307 | none | uA | reported |
+| R1: comparator kickback at the decision, at OUT, over the mismatch set | trim.kick_mv (30 values) | 0.1744 | 0.1794 | 0.1821 | <= 0.25 | mV | met |
+| second review, case 2: correction at code 0 reaches -12 mV (sense input, 27 C) | trim.trim_span_lo_mv (30 values) | -14.09 | -13.59 | -13.03 | <= -12.0 | mV | met |
+| second review, case 2: correction at code 31 reaches +12 mV (sense input, 27 C) | trim.trim_span_hi_mv (30 values) | 12.27 | 12.8 | 13.25 | >= 12.0 | mV | met |
+| second review, case 2: smallest step of the 32-code transfer, 0.8 mV - 1/4 LSB | trim.trim_step_min_mv (30 values) | 0.754 | 0.8212 | 0.8709 | >= 0.6 | mV | met |
+| second review, case 2: largest step of the 32-code transfer, 0.8 mV + 1/4 LSB | trim.trim_step_max_mv (30 values) | 0.8254 | 0.8626 | 0.8979 | <= 1.0 | mV | met |
+
+#### Model
+
+The real-number model with its parameters from the variant's own block simulations
+(model/blocks.sp at each corner), against the transistors: the same run.
+
+| corner | G (V/V) | F_T (MHz) | F_C (MHz) | PM (deg) | tau_f (ns) | R_D | tau_d (ns) | SR rise (V/us) | SR fall (V/us) | T_SAT low (ns) | T_SAT high (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.992 | 19.21 | 15.02 | 77.36 | 14.95 | 1.041 | 22.64 | 96.38 | 74.31 | 23 | 4.011 |
+| ss_hot | 4.994 | 13.96 | 11.97 | 80.23 | 18.66 | 1.034 | 27.61 | 74.33 | 57.28 | 24.64 | 4.054 |
+| ss_cold | 4.992 | 18.85 | 16.11 | 82.67 | 18.11 | 1.034 | 27.37 | 82.7 | 64.06 | 27.46 | 3.198 |
+| ff_cold | 4.991 | 24.86 | 17.51 | 73.49 | 11.85 | 1.051 | 18.24 | 118.5 | 86.93 | 20.09 | 3.921 |
+| ff_hot | 4.992 | 17.69 | 13 | 71.02 | 12.21 | 1.052 | 18.24 | 95.23 | 71.39 | 18.05 | 4.056 |
+| ff_wcs_cold | 4.992 | 20.73 | 17.17 | 82.45 | 18.11 | 1.034 | 27.25 | 96.22 | 77.71 | 23.33 | 4.41 |
+
+| corner | settle, model (ns) | settle, transistors (ns) | difference (%) | recovery from high, model (ns) | transistors (ns) | recovery from low, model (ns) | transistors (ns) | larger difference (%) | swing excess (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 61.9 | 61.69 | 0.338 | 94.8 | 100.6 | 117.8 | 107.1 | 10 | 0 |
+| ss_hot | 87.3 | 86.36 | 1.09 | 91.1 | 88.95 | 131.3 | 90.66 | 44.88 | 0 |
+| ss_cold | 81.1 | 80.26 | 1.049 | 84.3 | 83.44 | 109.8 | 86.79 | 26.52 | 0 |
+| ff_cold | 76.5 | 77.33 | 1.075 | 89.2 | 99.02 | 100.6 | 91.82 | 9.914 | 0 |
+| ff_hot | 92.2 | 96.51 | 4.466 | 103.7 | 104.6 | 114.2 | 111.1 | 2.766 | 0 |
+| ff_wcs_cold | 78.9 | 77.98 | 1.176 | 77.95 | 61.21 | 106.9 | 80.97 | 32.02 | 0 |
+
+#### Figures beyond the rows
+
+| corner | noise 100 kHz (nV/rtHz) | noise 1 MHz (nV/rtHz) | noise 10 Hz-10 MHz (uV rms) | PSRR 100 kHz (dB) | PSRR 1 MHz (dB) | CMRR 100 kHz (dB) | CMRR 1 MHz (dB) | input min (mV) | input max (mV) | OUT min (V) | OUT max (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 41.86 | 40.26 | 130.5 | 62.04 | 42.4 | 73.89 | 74 | -43.35 | 516.5 | 0.185 | 2.978 |
+| ss_hot | 51.11 | 49.22 | 161.4 | 57.48 | 39.37 | 63.33 | 63.63 | -36.18 | 448.5 | 0.2233 | 2.644 |
+| ss_cold | 38.4 | 36.94 | 120.3 | 61.66 | 42.02 | 73.12 | 73.35 | -46.59 | 454.1 | 0.1685 | 2.666 |
+| ff_cold | 34.91 | 33.51 | 107.7 | 64.87 | 44.93 | 86.94 | 83 | -47.21 | 582.8 | 0.1643 | 3.307 |
+| ff_hot | 46.49 | 44.72 | 144.5 | 61.34 | 42.02 | 71.7 | 71.8 | -37.12 | 449 | 0.2163 | 2.641 |
+| ff_wcs_cold | 38.1 | 36.83 | 119.8 | 62.31 | 42.88 | 71.26 | 71.5 | -47.81 | 583.7 | 0.1639 | 3.315 |
+
+Idle VDDL current at tt (supply bench, trim idle, engine's outputs static; the engine's own cells are not in this run): 0.000307 uA.
+
+Noise: input-referred, an estimate from .noise (ngspice has no periodic noise analysis; the comparator is held in reset), the bench's 50 Ohm sources' own noise included.
+
+Input range: where the incremental gain stays within 1% of its value at 50 mV (SNSP swept, SNSN at 0 V); OUT min and max are OUT at those ends.
+
 <!-- tables hs: end -->
 
-**Common mode.** doc/crossings.md (`make crossings`, outside CI) holds the variant's
-gain, loop and settling at V_CM = 2.0 V and AVDD - 0.3 V at the six corners of its
-sign-off, the process crossings at V_CM = AVDD, and the trimmed offset's change when
-a part trimmed at V_CM = AVDD runs at the other two common modes (30 samples, tt).
+**Common mode.** doc/crossings.md (`make crossings` on commit 3f0d615, outside CI,
+the variant's schematics) holds its gain, loop and settling at V_CM = 2.0 V and AVDD -
+0.3 V at the six corners of its sign-off (every binding row met: settle 96.3 ns and
+phase margin 68.8 deg worst), the process crossings at V_CM = AVDD, and the trimmed
+offset of a part trimmed at V_CM = AVDD when it runs at the other two common modes
+(30 samples, tt, 27 C): -0.81 to +1.30 mV at 2.0 V and -0.31 to +0.67 mV at AVDD - 0.3
+V, at most 0.89 mV from its offset at AVDD. The budget above predicts the ratio
+term's share: (3.3 - 2.0)/6 x 0.155% x sqrt 2 = 0.48 mV sigma for the move to 2.0 V.

@@ -414,8 +414,9 @@ now stands are the CI run of record's (README).
     2.14 mV, 3 of 30 over, and 106 ns at ss_hot. Cause: the correction is a current
     divided by the pair's gm, and gm falls with temperature (weak inversion, 1/gm
     proportional to T), so a trimmed part keeps -a times its untrimmed offset at 125 C
-    (a = +0.27); the untrimmed spread of the variant (sigma about 2 mV: its pair, the
-    39 kOhm network's ratio and the mirror) is four times the ground side's, whose
+    (a = +0.27); the untrimmed spread of the variant (sigma 1.8 to 2.5 mV in these draws: its
+    pair, the 39 kOhm network's ratio and the mirror) is three to five times the
+    ground side's, whose
     300 um2 PMOS pair the variant cannot have: R x C_in of the 39 kOhm network bounds
     the pair's gate for 120 ns settling. Open: signoff/pending row
     erdel_sense_hs:spec:offset_trimmed_hot. Not tried: a smaller R (more input current

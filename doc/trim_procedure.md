@@ -52,10 +52,10 @@ TRIM_EN falls against TCLK.
 | 17 | +0.8 mV | 00001 |
 | 31 | +12.0 mV, OUT lowest | 01111 |
 
-The correction is (c - 16) x LSB; the LSB is 0.8 mV nominal at 27 C (0.79 to 0.87 mV
+The correction is (c - 16) x LSB; the LSB is 0.8 mV nominal at 27 C (0.79 to 0.88 mV
 per step over the mismatch set) and follows the input pair's I_D/gm with temperature
 (about -14% at -40 C and +20% at 125 C, trim_drift_cold and trim_drift_hot of sample
-1): the trim bench in the CI run of record (`make check` on commit 2df269c, every
+1): the trim bench in the CI run of record (`make check` on commit 4f4915a, every
 leaf extracted, 30 samples at tt). Sign: the offset printed by the benches is (OUT - 0.4 V)/5 with the
 inputs shorted; the search picks the code whose correction cancels it.
 

@@ -114,3 +114,21 @@ the configuration lists them in; a list schedule of fe42928's measured run times
 eight slots gives 21.6 minutes for that order (the run took 21.9) against 20.2 for a
 perfect packing, so the order costs little. The 30 minutes aimed at are missed by a minute; the project's
 bound is 60.
+
+## The high-side variant added
+
+The CI run of record on commit 4f4915a (`.ci/run` on a clean clone with an empty
+HOME, four configurations, erdel_sense_hs.toml added): `95 passed, 0 failed`, **43 min
+24 s** (`ci: wall time`; the four signoff runs 42.3 min: csa_core 0.2, csa_leaves
+5.8, erdel_sense 26.2, erdel_sense_hs 10.0). Run-minutes by bench in the README
+(`tclsh scripts/runtime.tcl` on the run's four folders): 293 in all, 72 of them the
+variant's (its trim bench 32.8 for 30 samples, pwrup 13.0, model 8.8, top 8.4), against
+206 in the run before (commit 2df269c, 31 min 4 s). The variant's benches are the
+ground side's decks with its own three leaves as schematics, which simulate in about
+half the time of the extractions (trim 1.3 against 2.6 minutes a sample); its flow
+and logic benches do not run, as no row of its limits names them. Six scratch runs of
+the model bench shared the machine during the csa_leaves run and the first minutes of
+erdel_sense's (csa_leaves 5.8 minutes of wall time against 4.2 before, its cmp bench
+15.5 run-minutes against 10.0). Before the variant's benches were settled, one whole
+`signoff run signoff/erdel_sense_hs.toml` on the working tree took 9.9 minutes of
+spec check alone (594 s), with the same figures as the CI run's.
