@@ -203,8 +203,8 @@ bench output rather than a row (overshoot, crossover) are from the same run's lo
        B's on TB[k]); the variant's first schematic run prints offset(0) above
        offset(31); the trim bench's span rows and the search's trimmed offsets
      - met: the first trim run (doc/failures.md item 47, no mismatch) read +15.1 mV at
-       code 0 and -2.6 mV at code 31; the search trims every one of the 30 samples to
-       within 0.71 mV at 27 C (attempt 3 of item 49)
+       code 0 and -2.6 mV at code 31; in the CI run of record the search trims every
+       one of the 30 samples to within 0.70 mV at 27 C (row offset_trimmed_27)
    * - F3
      - Four of the six leaf rows could not fail on a bad drawing: DONE rises whatever
        DEC says; DC gain and supply current do not see interleaving, Cf placement or

@@ -541,7 +541,7 @@ its source impedance times that, over 5, appears at the sense input.
 
 At the sense input, V_CM = AVDD = 3.3 V, tt. The bench's sources are 50 Ohm on SNSP
 and VREF and 1 Ohm on SNSN. I = 12.7 uA (SNSP's side, operating point above); a =
-+0.27 at 125 C, the trim's drift (the trim bench, row trim_drift_hot printed by
++0.27 at 125 C, the trim's drift (the trim bench prints it as trim_drift_hot for
 every sample).
 
 | term | formula | at 27 C | at 125 C, code trimmed at 27 C |
