@@ -84,7 +84,10 @@ signoff/erdel_sense_hs.toml) on a clean clone of commit 4f4915a with an empty HO
 row's description in signoff/erdel_sense/common.toml and a text on
 design/xschem/stage2_hs.sch, whose netlist is unchanged): `95 passed, 0 failed`, exit
 0, **43 min 24 s** on this machine's 8 cores (the run's own `ci: wall time` line; the
-four signoff runs 42.3 min). The high-side variant's rows are in their own table below.
+four signoff runs 42.3 min). A second `.ci/run` on a clean clone of commit 16fbeb9
+(the docs and descriptions above changed): `95 passed, 0 failed`, 42 min 22 s, every
+figure of values.csv of both macros' configurations equal to the first run's. The
+high-side variant's rows are in their own table below.
 **All seven leaves are extracted** from their drawn layouts (layout/NAME.tcl; Magic,
 capacitance only) in every bench; the routes between blocks are estimates in the
 levels above; the model's figures come from the real-number model. Corners: tt (3.3 V,

@@ -131,4 +131,8 @@ the model bench shared the machine during the csa_leaves run and the first minut
 erdel_sense's (csa_leaves 5.8 minutes of wall time against 4.2 before, its cmp bench
 15.5 run-minutes against 10.0). Before the variant's benches were settled, one whole
 `signoff run signoff/erdel_sense_hs.toml` on the working tree took 9.9 minutes of
-spec check alone (594 s), with the same figures as the CI run's.
+spec check alone (594 s), with the same figures as the CI run's. A second `.ci/run`, on a clean clone of commit 16fbeb9 (docs,
+pending's reasons and one row's description changed), with nothing else on the
+machine: `95 passed, 0 failed`, 42 min 22 s (csa_leaves 4.5, erdel_sense 26.7,
+erdel_sense_hs 9.8 minutes), the values.csv of erdel_sense and erdel_sense_hs equal
+line by line to the first run's.
