@@ -11,8 +11,8 @@ Vgen gen cm 0.02
 * with the body on VSS. Both sets sit in every run, each on its own nodes; hs_c picks
 XRA rad rag ras AVDD sg13_hv_pmos w=300u l=1u ng=20 m=1
 XRB rbd rbg rbs AVDD sg13_hv_pmos w=300u l=1u ng=20 m=1
-XNA nad nag nas 0 sg13_hv_nmos w=60u l=1u ng=6 m=1
-XNB nbd nbg nbs 0 sg13_hv_nmos w=60u l=1u ng=6 m=1
+XNA nad nag nas 0 sg13_hv_nmos w=90u l=1u ng=9 m=1
+XNB nbd nbg nbs 0 sg13_hv_nmos w=90u l=1u ng=9 m=1
 Vrad rad 0 0
 Vrag rag 0 0
 Vras ras 0 0

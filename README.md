@@ -227,8 +227,9 @@ own leaves (doc/datasheet.md, section 8):
 
 Pins: as the ground-side macro's (doc/datasheet.md, section 2), with SNSP and SNSN at
 V_CM = 2.0 V to AVDD. Each sense pin carries (V_CM - VREF)/6R into the network: 12.7
-uA on SNSP and 11.4 uA on SNSN at V_CM = 3.3 V (R = 38.7 kOhm; an operating point at
-tt), which leaves at VREF and OUT. The sources on SNSP and SNSN should be equal: each
+uA on SNSP and 11.4 uA on SNSN at V_CM = 3.3 V (R = 38.7 kOhm; an ngspice operating point of the variant's schematics at
+tt, run by hand outside signoff before commit 4f4915a, whose netlists differ only in
+two capacitors, Cf and CP), which leaves at VREF and OUT. The sources on SNSP and SNSN should be equal: each
 Ohm of difference adds 12.7 uV at the sense input that the trim removes only for the
 tester's own sources, and whose correction then drifts with the trim's a (+0.27 at
 125 C).

@@ -531,8 +531,9 @@ model carries it (section 7).
 
 **Pins and conditions.** The pins of section 2, with these differences: SNSP and SNSN
 at V_CM = 2.0 V to AVDD; each carries (V_CM - VREF)/6R into the network, 12.7 uA
-(SNSP) and 11.4 uA (SNSN, (V_CM - OUT)/6R) at V_CM = 3.3 V, OUT 0.65 V (an operating
-point at tt); that current flows out at VREF (SNSP's side) and OUT. Sources on SNSP and
+(SNSP) and 11.4 uA (SNSN, (V_CM - OUT)/6R) at V_CM = 3.3 V, OUT 0.65 V (an ngspice
+operating point of the variant's schematics at tt, run by hand outside signoff before
+commit 4f4915a, whose netlists differ only in two capacitors, Cf and CP); that current flows out at VREF (SNSP's side) and OUT. Sources on SNSP and
 SNSN should be equal: a difference of dR Ohm adds dR x 12.7 uV at the sense input,
 which the trim removes only for the tester's own sources. The VREF pin sinks 12.7 uA:
 its source impedance times that, over 5, appears at the sense input.
@@ -548,7 +549,7 @@ every sample).
 |---|---|---|---|
 | VREF pin lifted by the network's current | I x 50 Ohm / 5 | +0.13 mV, not trimmed (the comparator compares OUT with the lifted pin) | +0.13 mV |
 | the sources' 49 Ohm difference | 50 x 12.7 uA - 1 x 11.4 uA = 0.62 mV | trimmed | a x 0.62 = +0.17 mV |
-| the network's ratio error (kit mismatch, 0.16% sigma a side, 25 draws) | (V_CM - VREF)/6 x sigma x sqrt 2 | 1.06 mV sigma, trimmed | a x 1.06 = 0.29 mV sigma |
+| the network's ratio error (kit mismatch, 0.16% sigma a side: 25 seeds of the kit's mismatch model on one side's six units, run by hand, schematic) | (V_CM - VREF)/6 x sigma x sqrt 2 | 1.06 mV sigma, trimmed | a x 1.06 = 0.29 mV sigma |
 
 Against the trim bench's figures (30 samples, the run named with the tables below):
 the offset at code 16 with no mismatch moved +0.25 mV from 27 to 125 C in the fit of
