@@ -86,7 +86,9 @@ design/xschem/stage2_hs.sch, whose netlist is unchanged): `95 passed, 0 failed`,
 0, **43 min 24 s** on this machine's 8 cores (the run's own `ci: wall time` line; the
 four signoff runs 42.3 min). A second `.ci/run` on a clean clone of commit 16fbeb9
 (the docs and descriptions above changed): `95 passed, 0 failed`, 42 min 22 s, every
-figure of values.csv of both macros' configurations equal to the first run's. The
+figure of values.csv of both macros' configurations equal to the first run's; a
+third on the commit that sized gain.sp's high-side pair replicas as the pair (1dae9be):
+`95 passed, 0 failed`, 39 min 41 s, the figures again equal. The
 high-side variant's rows are in their own table below.
 **All seven leaves are extracted** from their drawn layouts (layout/NAME.tcl; Magic,
 capacitance only) in every bench; the routes between blocks are estimates in the
